@@ -1,0 +1,47 @@
+# Haspr build: leaf netlists from xschem, the sequencer in kit cells, the depletion fits, and the testbench vectors.
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := haspr_halfcell haspr_bitcell haspr_latch haspr_precharge haspr_writedrv haspr_senseamp \
+         haspr_rowdec haspr_timing haspr_footer haspr_header
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CORNERS := tt_1p20V_25C:tt:25:1.20 ss_1p08V_m20C:ss:-20:1.08 ff_1p32V_85C:ff:85:1.32 \
+           sf_1p08V_m20C:sf:-20:1.08 fs_1p08V_85C:fs:85:1.08
+
+.PHONY: all deps netlists vectors depletion test function clean
+all: deps netlists seq vectors depletion
+
+deps:
+	python3 -m pip install -q -r requirements.txt
+
+# NETLISTS
+# Each xschem run gets its own HOME folder check and in-memory undo, so parallel runs can't collide.
+netlists: $(NETLISTS)
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem $< > build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# VECTORS
+vectors:
+	python3 scripts/gen_vectors.py --out benches/vectors
+
+# DEPLETION-LAW FITS
+depletion:
+	@for entry in $(CORNERS); do \
+	  set -- $$(echo $$entry | tr ':' ' '); \
+	  python3 -m haspr.depletion fit --corner $$1 --process $$2 --temp $$3 --vdd $$4 --out build/depletion || exit 1; \
+	done
+
+include rtl/seq.mk
+
+test: deps netlists seq
+	python3 -m pytest -q tests
+
+# The typical-corner function testbench, the main job.
+function: deps netlists seq
+	signoff sim signoff/haspr.toml function --corner tt_1p20V_25C
+
+clean:
+	rm -rf build

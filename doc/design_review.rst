@@ -1,0 +1,129 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by working concrete cases through it. Each finding is
+kept here with the part of the design that answers it and the test or run that covers it. Where
+the part does not exist yet, the case stays on the pending list (``signoff/pending``).
+
+Figures named here come from the schematic testbenches run by ``signoff`` at the corner given,
+unless marked otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - Periphery leakage on plain VDD alone reaches the 200 nA retention limit at 85 C.
+     - high
+     - The periphery sits on VDDP behind a PMOS header that is off in sleep. Always-on clamps
+       hold the wordlines and DOUT low. Every N-well stays on VDD.
+     - ``retention_current`` row (sleep testbench, tt at 85 C), which prints the current of the
+       array, the header and clamps, the sequencer and the input pins apart.
+   * - 2
+     - Input latches reopen at the falling edge while a write wordline is still high.
+     - high
+     - A self-timed access pulse starts at the rising edge. The latches stay closed from the
+       rising edge to the end of the pulse (LEB is the OR of CLK and the pulse), and the pulse
+       ends in under 3 ns.
+     - ``function_typical`` row, with sixteen back-to-back writes from kit flip-flops.
+   * - 3
+     - A junction-and-wire sum misses the overlap, fringe and sense-node parts of the bitline.
+     - high
+     - The depletion-law module fits a per-width term from a third geometry, and its bitline
+       budget counts the sense node behind the conducting isolation.
+     - The module's own tests. The ``bitline_capacitance`` row waits for the drawn column.
+   * - 4
+     - The output latch races the sense-amplifier reset when the isolation shares SAE.
+     - medium
+     - ISO has its own gate and driver. The output latch closes at the end of the pulse, and
+       SAE and ISO fall one sense delay later, after which precharge returns.
+     - ``access`` row at every corner; reads after writes in the function testbench.
+   * - 5
+     - WL_BLOCK changing at the falling edge makes a runt wordline on release.
+     - medium
+     - The sequencer is clocked on the rising edge only. READY gates CE ahead of its latch, so
+       the timing block sees latched signals only. An access on the release edge is ignored.
+     - Retention and sleep testbenches hold CE high across the release edge. The sequencer's
+       Icarus testbench.
+   * - 6
+     - VGND never settles in a cold sleep sized at 85 C, so retention is not really tested.
+     - medium
+     - Every sleeping testbench sleeps 4 ms, prints VGND at wake, and is refused when VGND still
+       drifts faster than 5 V/s (0.5 mV in 100 us) over the last fifth of the sleep.
+     - ``haspr.readcheck`` and its tests; retention and sleep testbenches.
+   * - 7
+     - CI overruns 30 minutes.
+     - medium
+     - Macro cycles were timed first and the testbenches were cut to fit (see the README).
+     - CI wall time in the README.
+   * - 8
+     - Decap fill on the sequencer leaks unseen.
+     - medium
+     - The sequencer's flow is to fill with fill cells only.
+     - Not built yet: the flow is pending, and the sleep testbench simulates the Yosys netlist.
+   * - 9
+     - The sense delay is far longer than the split needs, so bitlines swing fully.
+     - medium
+     - The chain is sized from the module's bitline capacitance and the cell current.
+     - ``read_energy`` row; ``read_mismatch`` (pending).
+   * - 10
+     - Reads after wake may time bits with no edge.
+     - low
+     - DOUT is forced low in sleep and through the held cycle; reads are checked for every bit
+       that changes, and a bit that should change but does not is counted.
+     - ``haspr.readcheck`` (``untimed_bits``); wake and access rows.
+   * - 11
+     - The slowest speed point is ss at 1.08 V and 85 C, which no corner covers.
+     - low
+     - A crossing run outside CI.
+     - Not run yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - At wake the periphery powers up with its latches closed in arbitrary states, and an
+       unclamped wordline or a stray access pulse can write a word.
+     - high
+     - CLAMP stays high through the cycle after release: it clamps every wordline and DOUT, and
+       holds the access pulse in reset. WL_BLOCK falls after edge m+1 and the first access is
+       served at m+2, so wake is two periods and one access.
+     - Retention and sleep testbenches; the sequencer's Icarus testbench. Only one power-up
+       state per corner is simulated.
+   * - 2
+     - Input pins driven high can power the sleeping periphery through pass gates, unseen by a
+       testbench that measures only the macro's VDD.
+     - high
+     - Every input pin reaches transistor gates only (a NAND or an inverter first). The sleep
+       testbench holds the address and data pins high and adds the current into every input pin
+       to the sleep current.
+     - Sleep testbench (``i_pins_na``).
+   * - 3
+     - A checkerboard cannot show a wrong or second row selected at the corners.
+     - medium
+     - The retention testbench also writes distinct words to rows 0, 1, 2, 4 and 8 and reads them
+       back at every corner.
+     - ``retention`` row.
+   * - 4
+     - A SLEEP pulse high on one edge only has two meanings.
+     - medium
+     - Entry always completes at the edge after the one that sampled SLEEP high, and release is
+       the first low sample after that.
+     - The sequencer's Icarus testbench runs the one-edge pulse. No transistor run has it yet.

@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+"""Write the host stimulus (d_source vectors) and the expected reads of each macro testbench."""
+import argparse
+import json
+import pathlib
+
+PERIOD = 20e-9
+FIRST_EDGE = 10e-9
+SIGNALS = ["CLK", "RST_N", "SLEEP", "CE", "WE", "ADDR0", "ADDR1", "ADDR2", "ADDR3"] + [
+    f"DIN{bit}" for bit in range(16)
+]
+
+
+def checkerboard(row):
+    return 0xAAAA if row % 2 == 0 else 0x5555
+
+
+def unique_word(address):
+    # Distinct per address, and no word is another's complement.
+    nibble = address & 0xF
+    return (nibble << 12 | ((nibble + 5) & 0xF) << 8 | ((nibble * 3) & 0xF) << 4 | ((~nibble) & 0xF)) ^ 0x0F00
+
+
+class Program:
+    def __init__(self, preload=None):
+        self.ops = []
+        self.preload = dict(preload or {})
+
+    def op(self, reset=False, sleep=0, ce=0, we=0, address=0, data=0, served=True, gap_after=0.0,
+           release=False):
+        self.ops.append(dict(reset=reset, sleep=sleep, ce=ce, we=we, address=address, data=data,
+                             served=served, gap_after=gap_after, release=release))
+
+    def reset(self, edges=3):
+        for _ in range(edges):
+            self.op(reset=True)
+        self.op()
+
+    def write(self, address, data):
+        self.op(ce=1, we=1, address=address, data=data)
+
+    def read(self, address):
+        self.op(ce=1, address=address)
+
+    def idle(self, edges=1):
+        for _ in range(edges):
+            self.op()
+
+    def sleep(self, duration, release_address=0):
+        # Edge n samples SLEEP, n+1 completes entry and the clock stops low. CE stays high
+        # on the release edge m and on m+1, which must both be ignored. The pins sit high
+        # through the sleep (the values the host launched at n+1), so any path from a pin into
+        # the unpowered periphery draws current.
+        self.op(sleep=1)
+        self.op(sleep=1, gap_after=duration)
+        self.op(ce=1, we=0, address=0xF, data=0xFFFF, served=False, release=True)
+        self.op(ce=1, address=release_address, served=False)
+
+    def edge_times(self):
+        times, now = [], FIRST_EDGE
+        for op in self.ops:
+            times.append(now)
+            now += PERIOD + op["gap_after"]
+        return times
+
+    def vectors(self):
+        """d_source lines: the host flops capture op j at edge j-1, so its inputs are set half a
+        period before that edge."""
+        edges = self.edge_times()
+        lines = []
+        state = {name: 0 for name in SIGNALS}
+
+        def emit(time):
+            lines.append(f"{time * 1e9:.4f}n " + " ".join(f"{state[n]}s" for n in SIGNALS))
+
+        emit(0.0)
+        for index, op in enumerate(self.ops):
+            set_time = (edges[index - 1] if index else edges[0] - PERIOD) - PERIOD / 2
+            state.update(RST_N=0 if op["reset"] else 1, SLEEP=op["sleep"], CE=op["ce"], WE=op["we"])
+            for bit in range(4):
+                state[f"ADDR{bit}"] = op["address"] >> bit & 1
+            for bit in range(16):
+                state[f"DIN{bit}"] = op["data"] >> bit & 1
+            emit(max(set_time, 0.5e-9))
+        # The clock runs one period past the last op so the last read reaches the load flops.
+        clock = []
+        for edge in edges + [edges[-1] + PERIOD]:
+            clock += [(edge - 0.05e-9, 1), (edge + PERIOD / 2 - 0.05e-9, 0)]
+        merged = {}
+        for line in lines:
+            time = float(line.split()[0][:-1]) * 1e-9
+            merged[round(time, 15)] = line.split()[1:]
+        rows = sorted(set(merged) | {round(t, 15) for t, _ in clock})
+        out, last, clk = [], None, 0
+        clock_map = {round(t, 15): v for t, v in clock}
+        for time in rows:
+            if time in merged:
+                last = merged[time]
+            if time in clock_map:
+                clk = clock_map[time]
+            values = list(last)
+            values[0] = f"{clk}s"
+            out.append(f"{time * 1e9:.4f}n " + " ".join(values))
+        return out, edges[-1] + 2 * PERIOD
+
+    def expected(self):
+        """Every served read: its macro edge, the time its word is sampled at the load flops,
+        and the word. Written words are tracked through the program."""
+        edges = self.edge_times()
+        memory, reads = dict(self.preload), []
+        release, sleeps = None, []
+        for index, op in enumerate(self.ops):
+            if op["gap_after"]:
+                sleeps.append(dict(start=edges[index], stop=edges[index + 1]))
+            if op["release"]:
+                release = edges[index]
+            if op["reset"] or not op["ce"] or not op["served"]:
+                continue
+            if op["we"]:
+                memory[op["address"]] = op["data"]
+            else:
+                sample = edges[index + 1] + PERIOD / 4 if index + 1 < len(edges) else edges[index] + 1.25 * PERIOD
+                reads.append(dict(edge=edges[index], sample=sample, release=release,
+                                  address=op["address"], word=memory.get(op["address"])))
+                release = None
+        return reads, sleeps
+
+
+def function_program():
+    program = Program()
+    program.reset()
+    for address in range(16):
+        program.write(address, unique_word(address))
+    for address in range(16):
+        program.read(address)
+    # Reads straight after writes, and a write followed by a read of another row.
+    program.write(5, 0xFFFF ^ unique_word(5))
+    program.read(5)
+    program.write(10, 0xFFFF ^ unique_word(10))
+    program.read(10)
+    program.read(5)
+    program.write(3, 0x0000)
+    program.read(12)
+    program.read(3)
+    program.idle()
+    return program
+
+
+def retention_program(duration):
+    program = Program()
+    program.reset()
+    for inverse in (False, True):
+        for address in range(16):
+            word = checkerboard(address)
+            program.write(address, word ^ 0xFFFF if inverse else word)
+        program.sleep(duration)
+        for address in range(16):
+            program.read(address)
+    # Distinct words on one-hot addresses: a row decoded twice, or instead of another, shows here.
+    for address in (0, 1, 2, 4, 8):
+        program.write(address, unique_word(address))
+    for address in (0, 1, 2, 4, 8):
+        program.read(address)
+    program.idle()
+    return program
+
+
+def checkerboard_rows():
+    return {row: checkerboard(row) for row in range(16)}
+
+
+def access_program():
+    program = Program(preload=checkerboard_rows())
+    program.reset()
+    for address in (0, 1, 2, 3, 14, 15):
+        program.read(address)
+    program.idle()
+    return program
+
+
+def sleep_program(duration):
+    # Row 0 holds all ones and row 1 all zeros, so every DOUT bit rises out of its sleep clamp
+    # on the first read after wake and falls on the second.
+    rows = checkerboard_rows()
+    rows.update({0: 0xFFFF, 1: 0x0000})
+    program = Program(preload=rows)
+    program.reset()
+    program.read(2)
+    program.sleep(duration)
+    for address in (0, 1, 2, 3):
+        program.read(address)
+    program.idle()
+    return program
+
+
+def energy_program(reads=10):
+    program = Program(preload=checkerboard_rows())
+    program.reset()
+    program.read(1)
+    for index in range(reads):
+        program.read(index % 2)
+    program.idle()
+    return program
+
+
+def startup_program():
+    program = Program()
+    program.reset(edges=6)
+    program.write(9, 0xA5C3)
+    program.write(6, 0x5A3C)
+    program.read(9)
+    program.read(6)
+    program.idle()
+    return program
+
+
+# The sleep testbench instantiates the core itself, to measure each block's supply apart.
+CORE_PATH = {"sleep": "xcore"}
+
+BENCHES = {
+    "function": lambda args: function_program(),
+    "retention": lambda args: retention_program(args.sleep),
+    "startup": lambda args: startup_program(),
+    "access": lambda args: access_program(),
+    "sleep": lambda args: sleep_program(args.sleep),
+    "energy": lambda args: energy_program(),
+}
+
+
+def initial_conditions(rows, prefix):
+    """.ic lines that preload the array, for testbenches that read a pattern they did not write."""
+    lines = []
+    for row in range(16):
+        word = rows.get(row, checkerboard(row))
+        for column in range(16):
+            bit = word >> column & 1
+            cell = f"{prefix}.xcol{column}.xc{row}"
+            lines.append(f".ic v({cell}.q)={'{vdd}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vdd}'}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="benches/vectors")
+    parser.add_argument("--sleep", type=float, default=4e-3, help="settled-sleep length in seconds")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, make in BENCHES.items():
+        program = make(args)
+        lines, stop = program.vectors()
+        header = [f"* Generated by scripts/gen_vectors.py: host inputs of the {name} testbench.",
+                  "* Columns: time " + " ".join(SIGNALS)]
+        (out / f"{name}.vec").write_text("\n".join(header + lines) + "\n")
+        reads, sleeps = program.expected()
+        (out / f"{name}.json").write_text(json.dumps(
+            dict(generated_by="scripts/gen_vectors.py", period=PERIOD, stop=stop,
+                 edges=program.edge_times(), sleeps=sleeps, reads=reads), indent=1) + "\n")
+        if program.preload:
+            ic = [f"* Generated by scripts/gen_vectors.py: the pattern preloaded by the {name} testbench."]
+            (out / f"{name}.ic").write_text("\n".join(ic + initial_conditions(program.preload, CORE_PATH.get(name, "xmacro.xcore"))) + "\n")
+        print(f"{name}: {len(program.ops)} edges, {len(reads)} reads, stop {stop * 1e9:.1f} ns")
+
+
+if __name__ == "__main__":
+    main()

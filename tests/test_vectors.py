@@ -1,0 +1,46 @@
+import json
+import pathlib
+import subprocess
+import sys
+
+from scripts_path import ROOT  # noqa: F401  (puts the project root on sys.path)
+
+import gen_vectors
+
+
+def test_committed_vectors_are_current(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "scripts/gen_vectors.py"), "--out", str(tmp_path)],
+                   check=True, capture_output=True)
+    for made in tmp_path.iterdir():
+        committed = ROOT / "benches/vectors" / made.name
+        assert committed.read_text() == made.read_text(), f"{made.name} is stale: run make vectors"
+
+
+def test_function_words_are_address_unique():
+    words = [gen_vectors.unique_word(a) for a in range(16)]
+    assert len(set(words)) == 16
+    assert not {w ^ 0xFFFF for w in words} & set(words)
+
+
+def test_retention_reads_one_hot_rows_with_distinct_words():
+    program = json.loads((ROOT / "benches/vectors/retention.json").read_text())
+    tail = program["reads"][-5:]
+    assert [r["address"] for r in tail] == [0, 1, 2, 4, 8]
+    assert len({r["word"] for r in tail}) == 5
+
+
+def test_reads_follow_writes_through_the_program():
+    program = gen_vectors.Program()
+    program.reset()
+    program.write(3, 0x1234)
+    program.write(3, 0x4321)
+    program.read(3)
+    program.sleep(1e-6)
+    program.read(3)
+    reads, _ = program.expected()
+    assert [r["word"] for r in reads] == [0x4321, 0x4321]
+    # The two edges after the sleep carry CE high but are never counted as reads.
+    assert len(reads) == 2
+    edges = program.edge_times()
+    assert abs(edges[-1] - edges[-2] - gen_vectors.PERIOD) < 1e-15
+    assert edges[9] - edges[8] > 1e-6
