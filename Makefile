@@ -15,17 +15,20 @@ deps:
 	python3 -m pip install -q -r requirements.txt
 
 # NETLISTS
-# Each xschem run gets its own HOME folder check and in-memory undo, so parallel runs can't collide.
+# Each xschem run finds our own symbols (the half cell) in xschem/ and keeps its undo in memory, so parallel runs can't collide.
 netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; echo "xschem could not find a symbol for $*"; exit 1; }
 
 # VECTORS
 vectors:
 	python3 scripts/gen_vectors.py --out benches/vectors
+	python3 scripts/gen_read_mc.py --out benches/vectors
 
 # DEPLETION-LAW FITS
 depletion:

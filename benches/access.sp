@@ -7,6 +7,7 @@
 .include benches/harness.sp
 .include benches/vectors/access.ic
 .model host_program d_source(input_file="$ROOT/benches/vectors/access.vec")
+.include benches/vectors/access.clk
 .option method=gear klu
 
 * MACRO
@@ -22,6 +23,12 @@ xmacro clk rst_n sleep ce we addr0 addr1 addr2 addr3
 .tran 1n 250n uic
 .control
 run
+* Supply integrity while sixteen columns read: VDDP droop behind the header, VGND bounce on the switch.
+meas tran vddp_low min v(xmacro.xcore.vddp) from=90n to=230n
+meas tran vgnd_high max v(xmacro.xcore.vgnd) from=90n to=230n
+let vddp_droop_mv = (v(vddm)[0] - vddp_low) * 1e3
+let vgnd_bounce_mv = vgnd_high * 1e3
+print vddp_droop_mv vgnd_bounce_mv
 wrdata access.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

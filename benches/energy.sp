@@ -7,6 +7,7 @@
 .include benches/harness.sp
 .include benches/vectors/energy.ic
 .model host_program d_source(input_file="$ROOT/benches/vectors/energy.vec")
+.include benches/vectors/energy.clk
 .option method=gear klu
 
 * MACRO

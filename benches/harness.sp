@@ -2,9 +2,12 @@
 
 * STIMULUS
 * The host program is a d_source table; the bridges give it 100 ps edges into the host flops.
+* The clock comes from the testbench's own PWL source (vectors/NAME.clk) instead of a bridge:
+* behind a bridge the solver failed on the clock edge at ss and -20 C (see the design note on
+* the clock source). The table keeps its clock column, which is left unread here.
 ahost [dclk dg_rst_n dg_sleep dg_ce dg_we dg_addr0 dg_addr1 dg_addr2 dg_addr3 dg_din0 dg_din1 dg_din2 dg_din3 dg_din4 dg_din5 dg_din6 dg_din7 dg_din8 dg_din9 dg_din10 dg_din11 dg_din12 dg_din13 dg_din14 dg_din15] host_program
-abridge [dclk dg_rst_n dg_sleep dg_ce dg_we dg_addr0 dg_addr1 dg_addr2 dg_addr3 dg_din0 dg_din1 dg_din2 dg_din3 dg_din4 dg_din5 dg_din6 dg_din7 dg_din8 dg_din9 dg_din10 dg_din11 dg_din12 dg_din13 dg_din14 dg_din15]
-+ [clk_src d_rst_n d_sleep d_ce d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1 d_din2 d_din3 d_din4 d_din5 d_din6 d_din7 d_din8 d_din9 d_din10 d_din11 d_din12 d_din13 d_din14 d_din15] host_dac
+abridge [dg_rst_n dg_sleep dg_ce dg_we dg_addr0 dg_addr1 dg_addr2 dg_addr3 dg_din0 dg_din1 dg_din2 dg_din3 dg_din4 dg_din5 dg_din6 dg_din7 dg_din8 dg_din9 dg_din10 dg_din11 dg_din12 dg_din13 dg_din14 dg_din15]
++ [d_rst_n d_sleep d_ce d_we d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1 d_din2 d_din3 d_din4 d_din5 d_din6 d_din7 d_din8 d_din9 d_din10 d_din11 d_din12 d_din13 d_din14 d_din15] host_dac
 .model host_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 vhrst host_rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 

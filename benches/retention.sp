@@ -6,6 +6,7 @@
 .include benches/host.sp
 .include benches/harness.sp
 .model host_program d_source(input_file="$ROOT/benches/vectors/retention.vec")
+.include benches/vectors/retention.clk
 .option method=gear klu
 
 * MACRO

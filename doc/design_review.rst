@@ -26,7 +26,7 @@ First review
      - The periphery sits on VDDP behind a PMOS header that is off in sleep. Always-on clamps
        hold the wordlines and DOUT low. Every N-well stays on VDD.
      - ``retention_current`` row (sleep testbench, tt at 85 C), which prints the current of the
-       array, the header and clamps, the sequencer and the input pins apart.
+       array, the header, the clamps, the sequencer and the input pins apart.
    * - 2
      - Input latches reopen at the falling edge while a write wordline is still high.
      - high

@@ -1,17 +1,18 @@
 * Haspr macro: 16 words of 16 bits, source-biased array ground, switched periphery
 
-* The core keeps the supplies of the header and clamps (VDDH) and of the sequencer (VDDS) apart
-* from the array's VDD, so a testbench can split the sleep current by block. The macro ties them.
+* The core keeps the supplies of the header (VDDH), the clamp buffer (VDDC) and the sequencer
+* (VDDS) apart from the array's VDD, so a testbench can split the sleep current by block. The
+* macro ties them.
 .subckt haspr_core CLK RST_N SLEEP CE WE ADDR0 ADDR1 ADDR2 ADDR3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
-+ READY VDD VDDH VDDS VSS
++ READY VDD VDDH VDDC VDDS VSS
 
 * POWER MODES
 xseq CLK RST_N SLEEP READY wl_block sleep_act clamp VDDS VSS haspr_seq
 xhdr VDDH VDDP sleep_act clamp wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + DOUT15 DOUT14 DOUT13 DOUT12 DOUT11 DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
-+ VSS haspr_header
++ VSS VDDC haspr_header
 xftr VGND sleep_act VDD VSS haspr_footer
 
 * INPUT LATCHES
@@ -118,6 +119,9 @@ ca3 a3 VSS 5.3f
 cab3 ab3 VSS 5.3f
 * VGND is a Metal1 and Metal2 grid over the array, about 700 um of line at 0.1 fF/um.
 cvgnd VGND VSS 70f
+* VDDP runs about 400 um of Metal1 and Metal2 rail through the column periphery (five rails of
+* 42 um), the decoder and the timing block, at 0.1 fF/um.
+cvddp VDDP VSS 40f
 .ends
 
 .subckt haspr_macro CLK RST_N SLEEP CE WE ADDR0 ADDR1 ADDR2 ADDR3
@@ -127,5 +131,5 @@ cvgnd VGND VSS 70f
 xcore CLK RST_N SLEEP CE WE ADDR0 ADDR1 ADDR2 ADDR3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
-+ READY VDD VDD VDD VSS haspr_core
++ READY VDD VDD VDD VDD VSS haspr_core
 .ends

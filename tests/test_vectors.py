@@ -44,3 +44,35 @@ def test_reads_follow_writes_through_the_program():
     edges = program.edge_times()
     assert abs(edges[-1] - edges[-2] - gen_vectors.PERIOD) < 1e-15
     assert edges[9] - edges[8] > 1e-6
+
+
+def _tran_stop(deck):
+    units = {"n": 1e-9, "u": 1e-6, "m": 1e-3}
+    for line in deck.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".tran":
+            stop = fields[2]
+            return float(stop[:-1]) * units[stop[-1]] if stop[-1] in units else float(stop)
+    raise AssertionError(f"{deck.name} has no .tran line")
+
+
+def test_every_deck_runs_to_the_end_of_its_program():
+    for program in sorted((ROOT / "benches/vectors").glob("*.json")):
+        deck = ROOT / "benches" / (program.stem + ".sp")
+        stop = json.loads(program.read_text())["stop"]
+        assert _tran_stop(deck) >= stop * (1 - 1e-9), f"{deck.name} stops before its program does"
+
+
+def test_one_edge_sleep_pulse_ignores_the_three_edges_after_it():
+    program = gen_vectors.Program()
+    program.reset()
+    program.write(9, 0x1111)
+    program.sleep_pulse([(9, 0x2222), (9, 0x3333), (9, 0x4444)])
+    program.read(9)
+    reads, sleeps = program.expected()
+    assert [r["word"] for r in reads] == [0x1111]
+    assert sleeps == []
+    edges = program.edge_times()
+    # The release is the second edge after the pulse, and the read is two edges after it.
+    assert reads[0]["release"] == edges[-3]
+    assert reads[0]["edge"] == edges[-1]

@@ -11,6 +11,7 @@ C {ipin.sym} -300 -150 0 0 {name=p4 lab=CLAMP}
 C {iopin.sym} -300 -120 0 0 {name=p5 lab=WL[15:0]}
 C {iopin.sym} -300 -90 0 0 {name=p6 lab=DOUT[15:0]}
 C {iopin.sym} -300 -60 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -300 -30 0 0 {name=p8 lab=VDDC}
 T {PERIPHERY HEADER} 60 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MHDR l=0.25u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=37.4p pd=227.48u as=40.8p ps=248.16u
@@ -58,13 +59,14 @@ C {lab_pin.sym} 320 280 0 1 {name=l20 lab=VSS}
 T {kept weak so the header opens over about 2 ns at wake} 360 270 0 0 0.2 0.2 {}
 T {this limits the inrush into the assumed 20 pF to 10 to 19 mA} 360 285 0 0 0.2 0.2 {}
 T {CLAMP DRIVER} 760 -200 0 0 0.25 0.25 {}
+T {clamp buffer on a supply pin of its own, VDDC, so that the sleep testbench measures the clamps apart} 700 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MCB1P l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 720 -130 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 720 -130 0 1 {name=l21 lab=VDDC}
 C {lab_pin.sym} 680 -100 0 0 {name=l22 lab=CLAMP}
 C {lab_pin.sym} 720 -70 0 1 {name=l23 lab=CLAMP_N}
-C {lab_pin.sym} 720 -100 0 1 {name=l24 lab=VDD}
+C {lab_pin.sym} 720 -100 0 1 {name=l24 lab=VDDC}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 20 0 0 {name=MCB1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.051p pd=0.98u as=0.051p ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -76,10 +78,10 @@ T {minimum devices: the load is 32 clamp gates} 760 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 160 0 0 {name=MCB2P l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.17p pd=1.68u as=0.17p ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 720 130 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 720 130 0 1 {name=l29 lab=VDDC}
 C {lab_pin.sym} 680 160 0 0 {name=l30 lab=CLAMP_N}
 C {lab_pin.sym} 720 190 0 1 {name=l31 lab=CLAMP_ON}
-C {lab_pin.sym} 720 160 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} 720 160 0 1 {name=l32 lab=VDDC}
 T {turns the 32 clamps on well inside one cycle} 760 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 280 0 0 {name=MCB2N l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.102p pd=1.28u as=0.102p ps=1.28u

@@ -20,19 +20,19 @@ ad=0.051p pd=0.94u as=0.102p ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 -350 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 -320 0 0 {name=l2 lab=D}
-C {lab_pin.sym} 20 -290 0 1 {name=l3 lab=X}
+C {lab_pin.sym} 20 -290 0 1 {name=l3 lab=X0}
 C {lab_pin.sym} 20 -320 0 1 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -320 0 0 {name=MPE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.051p pd=0.94u as=0.102p ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 220 -350 0 1 {name=l5 lab=VDDP}
 C {lab_pin.sym} 180 -320 0 0 {name=l6 lab=EN}
-C {lab_pin.sym} 220 -290 0 1 {name=l7 lab=X}
+C {lab_pin.sym} 220 -290 0 1 {name=l7 lab=X0}
 C {lab_pin.sym} 220 -320 0 1 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MND l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.102p pd=1.28u as=0.051p ps=0.94u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 -230 0 1 {name=l9 lab=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l9 lab=X0}
 C {lab_pin.sym} -20 -200 0 0 {name=l10 lab=D}
 C {lab_pin.sym} 20 -170 0 1 {name=l11 lab=nstack}
 C {lab_pin.sym} 20 -200 0 1 {name=l12 lab=VSS}
@@ -120,3 +120,32 @@ C {lab_pin.sym} 980 -200 0 0 {name=l54 lab=Q}
 C {lab_pin.sym} 1020 -170 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1020 -200 0 1 {name=l56 lab=VSS}
 T {QB drives eight decoder gates} 1040 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -550 0 0 {name=MPH1 l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.102p pd=1.28u as=0.102p ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 20 -580 0 1 {name=l501 lab=VDDP}
+C {lab_pin.sym} -20 -550 0 0 {name=l502 lab=X0}
+C {lab_pin.sym} 20 -520 0 1 {name=l503 lab=X1}
+C {lab_pin.sym} 20 -550 0 1 {name=l504 lab=VDD}
+T {slow pair delays the data about 0.3 ns, so a host flop launched on the same edge cannot reach the pass gate before it closes} 40 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=MNH1 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.051p pd=0.98u as=0.051p ps=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 20 -480 0 1 {name=l505 lab=X1}
+C {lab_pin.sym} -20 -450 0 0 {name=l506 lab=X0}
+C {lab_pin.sym} 20 -420 0 1 {name=l507 lab=VSS}
+C {lab_pin.sym} 20 -450 0 1 {name=l508 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -550 0 0 {name=MPH2 l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.102p pd=1.28u as=0.102p ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 220 -580 0 1 {name=l509 lab=VDDP}
+C {lab_pin.sym} 180 -550 0 0 {name=l510 lab=X1}
+C {lab_pin.sym} 220 -520 0 1 {name=l511 lab=X}
+C {lab_pin.sym} 220 -550 0 1 {name=l512 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=MNH2 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.051p pd=0.98u as=0.051p ps=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 220 -480 0 1 {name=l513 lab=X}
+C {lab_pin.sym} 180 -450 0 0 {name=l514 lab=X1}
+C {lab_pin.sym} 220 -420 0 1 {name=l515 lab=VSS}
+C {lab_pin.sym} 220 -450 0 1 {name=l516 lab=VSS}

@@ -22,16 +22,16 @@ C {iopin.sym} -600 -180 0 0 {name=p15 lab=VDDP}
 C {iopin.sym} -600 -150 0 0 {name=p16 lab=VDD}
 C {iopin.sym} -600 -120 0 0 {name=p17 lab=VSS}
 T {CLOCK BUFFER} 0 -1650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1500 0 0 {name=MPC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.204p pd=1.88u as=0.204p ps=1.88u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1500 0 0 {name=MPC1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.408p pd=3.08u as=0.408p ps=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 -1530 0 1 {name=l18 lab=VDDP}
 C {lab_pin.sym} -20 -1500 0 0 {name=l19 lab=CLK}
 C {lab_pin.sym} 20 -1470 0 1 {name=l20 lab=CLKB}
 C {lab_pin.sym} 20 -1500 0 1 {name=l21 lab=VDD}
 T {the pin reaches gates only} 40 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1400 0 0 {name=MNC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.102p pd=1.28u as=0.102p ps=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1400 0 0 {name=MNC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.204p pd=1.88u as=0.204p ps=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 -1430 0 1 {name=l22 lab=CLKB}
 C {lab_pin.sym} -20 -1400 0 0 {name=l23 lab=CLK}
@@ -52,15 +52,15 @@ C {lab_pin.sym} 180 -1400 0 0 {name=l31 lab=CLKB}
 C {lab_pin.sym} 220 -1370 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 220 -1400 0 1 {name=l33 lab=VSS}
 T {PULSE WIDTH CHAIN} 400 -1650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1500 0 0 {name=MPW[12:0] l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1500 0 0 {name=MPW[12:0] l=0.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 420 -1530 0 1 {name=l34 lab=VDDP}
 C {lab_pin.sym} 380 -1500 0 0 {name=l35 lab=pw[12:1],CLKI}
 C {lab_pin.sym} 420 -1470 0 1 {name=l36 lab=CLKDB,pw[12:1]}
 C {lab_pin.sym} 420 -1500 0 1 {name=l37 lab=VDD}
-T {thirteen slow stages set the access pulse to about 2 ns} 440 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1400 0 0 {name=MNW[12:0] l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {thirteen long-channel stages set the access pulse to about 2 ns at tt} 440 -1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1400 0 0 {name=MNW[12:0] l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.051p pd=0.98u as=0.051p ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 420 -1430 0 1 {name=l38 lab=CLKDB,pw[12:1]}
@@ -155,22 +155,22 @@ C {lab_pin.sym} 1180 -1150 0 0 {name=l87 lab=ACCB}
 C {lab_pin.sym} 1220 -1120 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 1220 -1150 0 1 {name=l89 lab=VSS}
 T {SENSE AND WRITE DELAY CHAINS} 1600 -1650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1500 0 0 {name=MPS[5:0] l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1500 0 0 {name=MPS[5:0] l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1620 -1530 0 1 {name=l90 lab=VDDP}
 C {lab_pin.sym} 1580 -1500 0 0 {name=l91 lab=sd[5:1],ACC}
 C {lab_pin.sym} 1620 -1470 0 1 {name=l92 lab=A1,sd[5:1]}
 C {lab_pin.sym} 1620 -1500 0 1 {name=l93 lab=VDD}
-T {fixed sense delay, set for the bitline split at sf} 1640 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1400 0 0 {name=MNS[5:0] l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {fixed sense delay: the wordline is up about 0.3 ns before SAE at tt} 1640 -1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1400 0 0 {name=MNS[5:0] l=0.35u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.051p pd=0.98u as=0.051p ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1620 -1430 0 1 {name=l94 lab=A1,sd[5:1]}
 C {lab_pin.sym} 1580 -1400 0 0 {name=l95 lab=sd[5:1],ACC}
 C {lab_pin.sym} 1620 -1370 0 1 {name=l96 lab=VSS}
 C {lab_pin.sym} 1620 -1400 0 1 {name=l97 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1500 0 0 {name=MPT[5:0] l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1500 0 0 {name=MPT[5:0] l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1820 -1530 0 1 {name=l98 lab=VDDP}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1780 -1500 0 0 {name=l99 lab=wd[5:1],A1}
 C {lab_pin.sym} 1820 -1470 0 1 {name=l100 lab=A2,wd[5:1]}
 C {lab_pin.sym} 1820 -1500 0 1 {name=l101 lab=VDD}
 T {the write wordline stays on this much longer} 1840 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1400 0 0 {name=MNT[5:0] l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1400 0 0 {name=MNT[5:0] l=0.35u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.051p pd=0.98u as=0.051p ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1820 -1430 0 1 {name=l102 lab=A2,wd[5:1]}

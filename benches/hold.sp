@@ -1,0 +1,58 @@
+* Haspr hold margin: an opened cell on the VGND of the array settled in sleep
+
+.include build/xschem/haspr_bitcell.spice
+.include spice/haspr_column.sp
+.include benches/hold_array.sp
+.include benches/vectors/sleep.ic
+.option method=gear reltol=1e-4
+
+* ARRAY IN SLEEP
+* The supplies ramp over 1 us: a step at the first time point of uic does not converge.
+varray vdda 0 pwl(0 0 1u {vdd})
+vsleep sleep_act 0 pwl(0 0 1u {vdd})
+vclamp clamp 0 pwl(0 0 1u {vdd})
+xcore sleep_act clamp vdda vgnd 0 haspr_sleep_array
+
+* OPENED CELL
+* The cell has supplies of its own and holds on a copy of the settled VGND, because the
+* crowbar current of an opened loop would lift the real VGND through the diode.
+vcell vdd 0 {vdd}
+vhold vhold 0 0
+vin in 0 0
+xtrue qt in vdd 0 vdd vhold 0 haspr_halfcell
+xcomp qc in vdd 0 vdd vhold 0 haspr_halfcell
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vgnd vdd qt qc
+
+* SETTLE
+* uic starts the sleep with VGND, VDDP and the bitlines at VSS, as the macro enters it. A DC
+* solution of the sleeping array is no shortcut: it failed to converge in one of the first two
+* mismatch samples at ss (gmin and source stepping both failed).
+* No TMAX: the print step sets it, and the solver strides through the sleep.
+tran 100u 6m uic
+meas tran vgnd_end find v(vgnd) at=6m
+meas tran vgnd_early find v(vgnd) at=5m
+let vgnd_mv = vgnd_end * 1e3
+let vgnd_slope_mv_per_ms = (vgnd_end - vgnd_early) * 1e3
+let supply = v(vdd)[length(v(vdd)) - 1]
+print vgnd_mv vgnd_slope_mv_per_ms
+
+* BUTTERFLY
+* The array is switched off for the sweep so that every point solves only the opened cell.
+if abs(vgnd_slope_mv_per_ms) < 1
+  alter vhold dc = vgnd_end
+  alter varray dc = 0
+  alter vsleep dc = 0
+  alter vclamp dc = 0
+  dc vin 0 $&supply 1m
+  wrdata hold_butterfly.txt v(qt) v(qc)
+else
+  echo Error: VGND has not settled, the hold margin is not taken
+end
+.endc
+
+.end

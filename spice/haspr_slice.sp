@@ -1,0 +1,169 @@
+* Haspr one-column slice: the macro's own control path with column 0 and loads for columns 1 to 15
+
+* The fifteen missing columns are represented as loads, with figures taken at ss, 1.08 V and -20 C:
+* - gate loads: ngspice gate charge of each kit device over a 0 to VDD gate ramp, terminals at
+*   their read levels, times fifteen
+* - junction loads: the depletion-law budget (build/depletion/ss_1p08V_m20C.json)
+* - read current: a lumped read path for each row (ng=15 devices of the cell's own sizes)
+* The macro's wire loads are kept as they are, because the wires still cross the whole array.
+.subckt haspr_slice CLK RST_N SLEEP CE WE ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DOUT0 READY VDD VSS
+
+* POWER MODES
+* The header clamps DOUT[15:1] of columns that are not here, so those drains sit on VSS.
+xseq CLK RST_N SLEEP READY wl_block sleep_act clamp VDD VSS haspr_seq
+xhdr VDD VDDP sleep_act clamp wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS DOUT0
++ VSS VDD haspr_header
+xftr VGND sleep_act VDD VSS haspr_footer
+
+* INPUT LATCHES
+xlce CE READY le leb ce_l ce_lb VDDP VDD VSS haspr_latch
+xlwe WE VDDP le leb we_l we_lb VDDP VDD VSS haspr_latch
+xla0 ADDR0 VDDP le leb a0 ab0 VDDP VDD VSS haspr_latch
+xla1 ADDR1 VDDP le leb a1 ab1 VDDP VDD VSS haspr_latch
+xla2 ADDR2 VDDP le leb a2 ab2 VDDP VDD VSS haspr_latch
+xla3 ADDR3 VDDP le leb a3 ab3 VDDP VDD VSS haspr_latch
+
+* TIMING
+xtim CLK ce_l we_l we_lb clamp le leb pre_n wlen sae iso ole oleb wden VDDP VDD VSS haspr_timing
+
+* ROW DECODER
+xr0 a0 a1 a2 a3 wlen wl0 VDDP VDD VSS haspr_rowdec
+xr1 ab0 a1 a2 a3 wlen wl1 VDDP VDD VSS haspr_rowdec
+xr2 a0 ab1 a2 a3 wlen wl2 VDDP VDD VSS haspr_rowdec
+xr3 ab0 ab1 a2 a3 wlen wl3 VDDP VDD VSS haspr_rowdec
+xr4 a0 a1 ab2 a3 wlen wl4 VDDP VDD VSS haspr_rowdec
+xr5 ab0 a1 ab2 a3 wlen wl5 VDDP VDD VSS haspr_rowdec
+xr6 a0 ab1 ab2 a3 wlen wl6 VDDP VDD VSS haspr_rowdec
+xr7 ab0 ab1 ab2 a3 wlen wl7 VDDP VDD VSS haspr_rowdec
+xr8 a0 a1 a2 ab3 wlen wl8 VDDP VDD VSS haspr_rowdec
+xr9 ab0 a1 a2 ab3 wlen wl9 VDDP VDD VSS haspr_rowdec
+xr10 a0 ab1 a2 ab3 wlen wl10 VDDP VDD VSS haspr_rowdec
+xr11 ab0 ab1 a2 ab3 wlen wl11 VDDP VDD VSS haspr_rowdec
+xr12 a0 a1 ab2 ab3 wlen wl12 VDDP VDD VSS haspr_rowdec
+xr13 ab0 a1 ab2 ab3 wlen wl13 VDDP VDD VSS haspr_rowdec
+xr14 a0 ab1 ab2 ab3 wlen wl14 VDDP VDD VSS haspr_rowdec
+xr15 ab0 ab1 ab2 ab3 wlen wl15 VDDP VDD VSS haspr_rowdec
+
+* READ COLUMN
+xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n sae iso ole oleb clamp wden le leb DIN0 DOUT0 VDD VDDP VGND VSS haspr_column
+
+* READ CURRENT OF COLUMNS 1 TO 15
+* Each row has one lumped half-cell that discharges a lumped bitline (lbl) into VGND, so VGND and
+* the footer carry sixteen cell currents in every read as in the macro. Its devices are fifteen
+* fingers of the cell's PG and PD with fifteen times their junctions; the PD gate is held on VDD
+* because in every column exactly one side of the selected cell reads a 0. The pull-up is off and
+* is left out.
+xlg0 lbl wl0 lq0 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld0 lq0 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg1 lbl wl1 lq1 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld1 lq1 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg2 lbl wl2 lq2 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld2 lq2 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg3 lbl wl3 lq3 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld3 lq3 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg4 lbl wl4 lq4 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld4 lq4 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg5 lbl wl5 lq5 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld5 lq5 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg6 lbl wl6 lq6 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld6 lq6 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg7 lbl wl7 lq7 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld7 lq7 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg8 lbl wl8 lq8 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld8 lq8 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg9 lbl wl9 lq9 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld9 lq9 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg10 lbl wl10 lq10 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld10 lq10 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg11 lbl wl11 lq11 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld11 lq11 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg12 lbl wl12 lq12 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld12 lq12 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg13 lbl wl13 lq13 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld13 lq13 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg14 lbl wl14 lq14 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld14 lq14 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+xlg15 lbl wl15 lq15 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
+xld15 lq15 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
+* Fifteen fingers of the precharge device on the discharging side.
+xlpre lbl pre_n VDD VDD sg13_lv_pmos w=9.0u l=0.13u ng=15 m=1 ad=3.06p as=1.53p pd=28.2u ps=23.1u
+* Rest of fifteen bitlines by the budget: 8.84 fF for bl, less 16 PG drains (2.39 fF) and the
+* precharge drain (0.53 fF) that the lumped devices carry, is 5.91 fF a column.
+clbl lbl VSS 88.7f
+
+* GATE LOADS OF COLUMNS 1 TO 15
+* Figures per column from the gate-charge runs at ss (fF): PG 0.289 with its source low and
+* 0.243 with it high, precharge 0.792, equalizer 0.388, tail 1.901, isolation 0.658 each,
+* NMOS 0.20 um 0.323, NMOS 0.15 um 0.244, PMOS 0.30 um 0.388, PMOS 0.15 um 0.186,
+* output latch reset 0.480, write enable 1.149 each.
+* A wordline sees one PG of each cell with its source high; the lumped PG carries the other.
+clw0 wl0 VSS 3.65f
+clw1 wl1 VSS 3.65f
+clw2 wl2 VSS 3.65f
+clw3 wl3 VSS 3.65f
+clw4 wl4 VSS 3.65f
+clw5 wl5 VSS 3.65f
+clw6 wl6 VSS 3.65f
+clw7 wl7 VSS 3.65f
+clw8 wl8 VSS 3.65f
+clw9 wl9 VSS 3.65f
+clw10 wl10 VSS 3.65f
+clw11 wl11 VSS 3.65f
+clw12 wl12 VSS 3.65f
+clw13 wl13 VSS 3.65f
+clw14 wl14 VSS 3.65f
+clw15 wl15 VSS 3.65f
+* PRE_N: one precharge device and the equalizer, the other precharge device is the lumped one.
+clpre pre_n VSS 17.7f
+clsae sae VSS 28.5f
+cliso iso VSS 19.7f
+* OLE and LE drive an NMOS of 0.20 um and a PMOS of 0.15 um, OLEB and LEB a PMOS of 0.30 um and
+* an NMOS of 0.15 um.
+clole ole VSS 7.64f
+cloleb oleb VSS 9.48f
+clle le VSS 7.64f
+clleb leb VSS 9.48f
+clclamp clamp VSS 7.20f
+clwden wden VSS 34.5f
+* VGND: 32 PD sources a column by the budget (11.58 fF at 0 V), less the 16 that the lumped PDs
+* carry (0.362 fF each), is 5.79 fF a column.
+clvgnd VGND VSS 86.8f
+
+* WIRE LOADS
+cw0 wl0 VSS 6.7f
+cw1 wl1 VSS 6.7f
+cw2 wl2 VSS 6.7f
+cw3 wl3 VSS 6.7f
+cw4 wl4 VSS 6.7f
+cw5 wl5 VSS 6.7f
+cw6 wl6 VSS 6.7f
+cw7 wl7 VSS 6.7f
+cw8 wl8 VSS 6.7f
+cw9 wl9 VSS 6.7f
+cw10 wl10 VSS 6.7f
+cw11 wl11 VSS 6.7f
+cw12 wl12 VSS 6.7f
+cw13 wl13 VSS 6.7f
+cw14 wl14 VSS 6.7f
+cw15 wl15 VSS 6.7f
+cpre pre_n VSS 7.5f
+csae sae VSS 7.5f
+ciso iso VSS 7.5f
+cole ole VSS 7.5f
+coleb oleb VSS 7.5f
+cwden wden VSS 7.5f
+cle le VSS 7.5f
+cleb leb VSS 7.5f
+cwlen wlen VSS 5.3f
+ca0 a0 VSS 5.3f
+cab0 ab0 VSS 5.3f
+ca1 a1 VSS 5.3f
+cab1 ab1 VSS 5.3f
+ca2 a2 VSS 5.3f
+cab2 ab2 VSS 5.3f
+ca3 a3 VSS 5.3f
+cab3 ab3 VSS 5.3f
+cvgnd VGND VSS 70f
+.ends
