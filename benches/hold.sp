@@ -7,10 +7,9 @@
 .option method=gear reltol=1e-4
 
 * ARRAY IN SLEEP
-* The supplies ramp over 1 us: a step at the first time point of uic does not converge.
-varray vdda 0 pwl(0 0 1u {vdd})
-vsleep sleep_act 0 pwl(0 0 1u {vdd})
-vclamp clamp 0 pwl(0 0 1u {vdd})
+varray vdda 0 {vdd}
+vsleep sleep_act 0 {vdd}
+vclamp clamp 0 {vdd}
 xcore sleep_act clamp vdda vgnd 0 haspr_sleep_array
 
 * OPENED CELL
@@ -32,8 +31,10 @@ save vgnd vdd qt qc
 * uic starts the sleep with VGND, VDDP and the bitlines at VSS, as the macro enters it. A DC
 * solution of the sleeping array is no shortcut: it failed to converge in one of the first two
 * mismatch samples at ss (gmin and source stepping both failed).
-* No TMAX: the print step sets it, and the solver strides through the sleep.
-tran 100u 6m uic
+* TSTEP 1 ns sets a first step short enough for the jump of every node from its initial value
+* (with TSTEP 100 us the first step was 6 us and did not converge); TMAX 100 us lets the solver
+* stride through the sleep.
+tran 1n 6m 0 100u uic
 meas tran vgnd_end find v(vgnd) at=6m
 meas tran vgnd_early find v(vgnd) at=5m
 let vgnd_mv = vgnd_end * 1e3

@@ -126,4 +126,7 @@ Second review
      - medium
      - Entry always completes at the edge after the one that sampled SLEEP high, and release is
        the first low sample after that.
-     - The sequencer's Icarus testbench runs the one-edge pulse. No transistor run has it yet.
+     - The sequencer's Icarus testbench runs the one-edge pulse. On transistors, the start-up
+       testbench (every corner) raises SLEEP for one edge after two writes, writes other words
+       on the three edges that must be ignored, and reads both words back at the first served
+       edge.

@@ -3,7 +3,8 @@
 Each read is judged twice: the word the load flip-flops hold a quarter period after the next
 edge must equal the expected word, and every DOUT bit that changes must cross half the supply
 within the period. Access time is taken from the macro's CLK pin to the last DOUT bit to cross.
-The first read after a sleep is also timed from its release edge, which gives the wake time.
+The first read after a sleep is also timed from its release edge, which gives the wake time. Its
+bits are timed from the low level that the clamps hold DOUT at, whatever was read before.
 Every sleep must end with VGND settled: its drift over the last fifth of the sleep, scaled to a
 rate, must stay below SETTLED_V_PER_S, or the run is refused.
 """
@@ -45,7 +46,12 @@ def check(program, time, traces, vdd):
         edge = min(clock_edges, key=lambda t: abs(t - read["edge"]), default=None)
         if edge is None or abs(edge - read["edge"]) > period / 4:
             raise waves.WaveError(f"no CLK edge near {read['edge']:g} s")
-        before = word_at(time, traces, "dout", edge, vdd) if previous is None else previous
+        if read.get("release") is not None:
+            before = 0  # DOUT is clamped low in sleep and through the held cycle
+        elif previous is None:
+            before = word_at(time, traces, "dout", edge, vdd)
+        else:
+            before = previous
         last = None
         for bit in range(BITS):
             old, new = before >> bit & 1, expected >> bit & 1

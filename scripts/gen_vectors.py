@@ -11,6 +11,11 @@ SIGNALS = ["CLK", "RST_N", "SLEEP", "CE", "WE", "ADDR0", "ADDR1", "ADDR2", "ADDR
 ]
 
 
+APPROACH = (1e-6, 100e-9, 10e-9, 1e-9)
+PACE_FIRST = 100e-9  # solver pacing through a stopped clock: 100 ns steps for the first 10 us,
+PACE_RATIO = 1.01    # then 1% of the time since the last edge
+
+
 def checkerboard(row):
     return 0xAAAA if row % 2 == 0 else 0x5555
 
@@ -83,18 +88,35 @@ class Program:
 
     def clock_source(self, rise=100e-12):
         """A PWL voltage source for the host clock with 100 ps edges. A native source gives the
-        solver its own breakpoints at every edge; the XSPICE bridge did not (see the design note
-        on the clock source)."""
-        points, level = [(0.0, 0)], 0
+        solver its own breakpoints at every edge; the XSPICE bridge did not. While the clock is
+        stopped, its flat points pace the solver, and points 1 us, 100 ns, 10 ns and 1 ns ahead
+        of the first edge bring the step down before the edge arrives (see the design note on
+        the clock source)."""
+        points, level, last = [(0.0, 0)], 0, 0.0
         for time, value in self.clock():
+            if time - last > 2 * PERIOD:
+                ahead = [time - lead for lead in APPROACH if time - lead > last + PERIOD]
+                points += [(pace, level) for pace in self.pacing(last + rise, ahead[0])]
+                points += [(point, level) for point in ahead]
             points += [(time, level), (time + rise, value)]
-            level = value
+            level, last = value, time
         pairs = [f"{time * 1e9:.4f}n {'{vdd}' if value else '0'}" for time, value in points]
         lines = ["vclk clk_src 0 pwl("]
         for start in range(0, len(pairs), 6):
             lines.append("+ " + " ".join(pairs[start:start + 6]))
         lines.append("+ )")
         return lines
+
+    @staticmethod
+    def pacing(start, stop):
+        """Points that hold the solver's step to 100 ns, then to 1% of the time since start.
+        As VDDP collapses, latches in the periphery lose their state one by one, and a long
+        step through such a flip stopped the run (see the design note on the clock source)."""
+        times, offset = [], PACE_FIRST
+        while start + offset < stop - PACE_FIRST:
+            times.append(start + offset)
+            offset = offset + PACE_FIRST if offset < 100 * PACE_FIRST else offset * PACE_RATIO
+        return times
 
     def vectors(self):
         """d_source lines: the host flops capture op j at edge j-1, so its inputs are set half a

@@ -136,6 +136,31 @@ def test_wake_is_timed_from_the_release_edge(tmp_path, capsys):
     assert float(figures["wake_ns"]) == pytest.approx(41.2, abs=0.01)
 
 
+def released_run(tmp_path, words):
+    """Read 0 before a sleep, DOUT low for the clamped cycle, then the first read after release."""
+    program, table = make_run(tmp_path, words, [[1.2e-9] * 16 for _ in range(3)])
+    data = json.loads(program.read_text())
+    data["reads"] = [data["reads"][0], data["reads"][2]]
+    data["reads"][1]["release"] = data["reads"][1]["edge"] - 2 * PERIOD
+    program.write_text(json.dumps(data))
+    return program, table
+
+
+def test_first_read_after_release_is_timed_from_the_clamped_level(tmp_path, capsys):
+    status, figures = run(capsys, *released_run(tmp_path, [0xFFFF, 0x0000, 0x0F0F]))
+    assert status == 0
+    assert figures["untimed_bits"] == "0"
+    assert float(figures["wake_ns"]) == pytest.approx(41.2, abs=0.01)
+
+
+def test_dout_left_high_through_the_clamped_cycle_is_untimed(tmp_path, capsys):
+    status, figures = run(capsys, *released_run(tmp_path, [0xFFFF, 0xFFFF, 0x0F0F]))
+    # Eight bits never rise, and the read itself has no timed bit to give a wake time.
+    assert figures["errors"] == "0"
+    assert figures["untimed_bits"] == "9"
+    assert "wake_ns" not in figures
+
+
 def vgnd_case(tmp_path, final_rate):
     """A sleep from 1 us to 1 ms whose VGND ends at 300 mV still moving at final_rate V/s."""
     time = np.linspace(0, 1.2e-3, 1201)

@@ -76,3 +76,25 @@ def test_one_edge_sleep_pulse_ignores_the_three_edges_after_it():
     # The release is the second edge after the pulse, and the read is two edges after it.
     assert reads[0]["release"] == edges[-3]
     assert reads[0]["edge"] == edges[-1]
+
+
+def test_committed_read_mc_vectors_are_current(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "scripts/gen_read_mc.py"), "--out", str(tmp_path)],
+                   check=True, capture_output=True)
+    made = sorted(tmp_path.iterdir())
+    assert [m.name for m in made] == ["read_mc.ic", "read_mc.json", "read_mc.vec"]
+    for each in made:
+        committed = ROOT / "benches/vectors" / each.name
+        assert committed.read_text() == each.read_text(), f"{each.name} is stale: run make vectors"
+
+
+def test_clock_source_rises_through_half_supply_at_each_edge():
+    program = gen_vectors.startup_program()
+    lines = program.clock_source()
+    assert lines[0] == "vclk clk_src 0 pwl(" and lines[-1] == "+ )"
+    fields = " ".join(line[2:] for line in lines[1:-1]).split()
+    points = [(float(t[:-1]) * 1e-9, v) for t, v in zip(fields[0::2], fields[1::2])]
+    rises = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if a[1] == "0" and b[1] == "{vdd}"]
+    edges = program.edge_times()
+    assert len(rises) == len(edges) + 1
+    assert all(abs(rise - edge) < 1e-12 for rise, edge in zip(rises, edges))

@@ -13,18 +13,18 @@ C {iopin.sym} -300 -90 0 0 {name=p6 lab=DOUT[15:0]}
 C {iopin.sym} -300 -60 0 0 {name=p7 lab=VSS}
 C {iopin.sym} -300 -30 0 0 {name=p8 lab=VDDC}
 T {PERIPHERY HEADER} 60 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MHDR l=0.25u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=37.4p pd=227.48u as=40.8p ps=248.16u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MHDR l=0.25u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=27.2p pd=165.44u as=30.6p ps=186.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=HEADER_GATE}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VDDP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {width set by 28 nA off at tt 1.2 V 85 C with VDDP at VSS} 60 -60 0 0 0.2 0.2 {}
+T {width set by the measured VDDP droop while sixteen columns read, 50 mV at most} 60 -60 0 0 0.2 0.2 {}
 T {L = 0.25 um: the lv PMOS leaks less per ohm of on-resistance here than at 0.13 um} 60 -45 0 0 0.2 0.2 {}
-T {periphery assumed at 5 mA for 1 ns, 1 mA mean at 50 MHz and 20 pF until it is built} 60 -30 0 0 0.2 0.2 {}
-T {with that load VDDP droops 91 to 124 mV, and recovers within 50 mV of VDD 2.6 to 4.2 ns after wake} 60 -15 0 0 0.2 0.2 {}
-T {22 fingers of 10 um, VDDP on the 11 inner strips} 60 0 0 0 0.2 0.2 {}
+T {at 220 um the droop was 36 mV at ff 1.32 V 85 C and the header leaked 24.6 nA at tt 85 C} 60 -30 0 0 0.2 0.2 {}
+T {160 um trades about 14 mV more droop for 7 nA less sleep current} 60 -15 0 0 0.2 0.2 {}
+T {16 fingers of 10 um, VDDP on the 8 inner strips} 60 0 0 0 0.2 0.2 {}
 T {HEADER DRIVER} 360 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MHB1P l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.17p pd=1.68u as=0.17p ps=1.68u

@@ -84,11 +84,11 @@ failed is on the pending list.
 | Folder | Content |
 |---|---|
 | `xschem/` | leaf cells: half-cell and bitcell, latch, precharge, write driver, sense amplifier, row decoder, timing, footer, header |
-| `spice/` | the column and the macro, hand-written |
+| `spice/` | the column and the macro (hand-written), and the one-column slice of the `read_mc` testbench |
 | `rtl/` | the power-mode sequencer in SystemVerilog and its build |
-| `haspr/` | Python: the depletion-law module, the SPICE reader, the noise-margin and read checks |
+| `haspr/` | Python: the depletion-law module, the SPICE reader, the noise-margin, read and bitline-split checks |
 | `benches/` | ngspice testbenches, the host harness and generated stimulus in `vectors/` |
-| `scripts/` | synthesis, the sequencer's netlist writer, the stimulus generator |
+| `scripts/` | synthesis, the sequencer's netlist writer, the stimulus generators |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and design notes |
 
