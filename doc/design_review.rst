@@ -83,8 +83,10 @@ First review
    * - 11
      - The slowest speed point is ss at 1.08 V and 85 C, which no corner covers.
      - low
-     - A crossing run outside CI.
-     - Not run yet.
+     - A run of the access testbench at ss and 1.08 V with the temperature raised to 85 C,
+       outside CI.
+     - ``signoff sim signoff/haspr.toml access --corner ss_1p08V_m20C --at temp=85``
+       (schematic): 2.28 ns against 2.14 ns at -20 C, no read errors.
 
 Second review
 -------------

@@ -94,4 +94,27 @@ failed is on the pending list.
 
 ## CPU time
 
-CPU_TABLE
+Every testbench of the macro costs about the same per clock cycle, so we timed a cycle and a
+sleep once and sized the testbenches from them. The figures are ngspice CPU seconds on one
+thread of this machine (AMD EPYC, eight cores), read from the process table while `signoff sim`
+ran each testbench on 2026-12-25.
+
+| Unit | CPU time | Measured on |
+|---|---|---|
+| one 20 ns macro cycle | 28 s | `function` at tt: 46.5 cycles in 1,310 s |
+| one settled 4 ms sleep | about 140 s | `sleep` at ff, fs and sf: 560 to 575 s, less its 15.5 cycles |
+
+| Testbench | Runs in CI | Cycles and sleeps a run | CPU a run, estimated | CPU a run, measured |
+|---|---|---|---|---|
+| `function` | 1 | 46.5 | 22 min | 22 min (tt) |
+| `retention` | 5 | 88.5 and 2 | 46 min | RETENTION_CPU |
+| `sleep` | 6 | 15.5 and 1 | 9.5 min | 9.5 min (ff, fs, sf) |
+| `access` | 5 | 12.5 | 6 min | 5.3 min (ff) |
+| `energy` | 1 | 17.5 | 8 min | 8 min (tt) |
+| `startup` | 5 | 19.5 | 9 min | 7.5 min (tt), 7.1 min (fs) |
+| `read_mc` | 40 | 22.5 on the one-column slice | | about 5 min (ss) |
+| `hold` | 40 | one settled array, then a DC sweep | | about 1.5 min (ss) |
+| `snm` | 5 | DC sweep of one cell | | under 1 s |
+
+That comes to about 640 CPU minutes, so the CI run cannot reach its 30-minute aim on eight
+cores, and a single retention run alone takes about 46 minutes. CI_WALL
