@@ -7,6 +7,7 @@
 .include benches/harness.sp
 .model host_program d_source(input_file="$ROOT/benches/vectors/retention.vec")
 .include benches/vectors/retention.clk
+.include benches/vectors/retention.ic
 .option method=gear klu
 
 * MACRO
@@ -17,10 +18,10 @@ xmacro clk rst_n sleep ce we addr0 addr1 addr2 addr3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + ready vddm 0 haspr_macro
 
-* A large print step lets the solver stride across the sleeps; edges set their own steps.
 * uic starts from the preload and the supply, because a DC solution of the whole macro costs
-* more than the run itself.
-.tran 10u 8.00177m uic
+* more than the run itself. TSTEP 1 ns keeps the first step short, and TMAX 10 us lets
+* the solver stride across the sleeps between the clock source's pacing points.
+.tran 1n 8.00177m 0 10u uic
 .control
 run
 wrdata retention.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

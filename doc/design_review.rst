@@ -62,7 +62,9 @@ First review
    * - 7
      - CI overruns 30 minutes.
      - medium
-     - Macro cycles were timed first and the testbenches were cut to fit (see the README).
+     - Not met. A macro cycle costs 28 CPU seconds and a retention run takes 46 to 62 CPU
+       minutes, so the CI run is well past 30 minutes on eight cores. The README's CPU table
+       gives the cost of each testbench.
      - CI wall time in the README.
    * - 8
      - Decap fill on the sequencer leaks unseen.

@@ -199,7 +199,9 @@ def function_program():
 
 
 def retention_program(duration):
-    program = Program()
+    # The array starts from the inverse of the first pattern, so the first writes flip every
+    # cell. A cold start with every cell at VSS on both sides stopped the solver at ff.
+    program = Program(preload={row: checkerboard(row) ^ 0xFFFF for row in range(16)})
     program.reset()
     for inverse in (False, True):
         for address in range(16):
