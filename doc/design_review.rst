@@ -75,7 +75,9 @@ First review
      - The sense delay is far longer than the split needs, so bitlines swing fully.
      - medium
      - The chain is sized from the module's bitline capacitance and the cell current.
-     - ``read_energy`` row; ``read_mismatch`` (pending).
+     - Still open. The ``read_mismatch`` run shows a bitline split of 1105 to 1127 mV at SAE
+       over 40 samples at ss, so the chain is longer than a read needs. The ``read_energy`` row
+       is met at 1.37 pJ all the same. The replica-bitline read is on the pending list.
    * - 10
      - Reads after wake may time bits with no edge.
      - low

@@ -30,14 +30,37 @@ devices at each corner.
 
 ## Results
 
-Every figure below comes from a `signoff sim` run of the named testbench on the schematic
-(xschem leaf cells with estimated wire loads, the macro in hand-written SPICE, the sequencer as
-kit standard-cell transistors). No layout exists yet, so no figure is extracted. Rows not yet met
-or not built are in `signoff/pending`.
+Every figure below comes from the CI run of 2026-12-25 (`signoff run signoff/haspr.toml` in
+`.ci/run` on a clean clone), on the schematic: xschem leaf cells with estimated wire loads, the
+macro in hand-written SPICE, and the sequencer as kit standard-cell transistors. No layout
+exists yet, so no figure is extracted. The worst corner is named, and the range covers every
+corner the row is run at. Rows not met or not built are in `signoff/pending`.
 
-| Row | Limit | Corner | Figure | Testbench run |
+| Row | Limit | Worst | Range over the runs | Status |
 |---|---|---|---|---|
-RESULTS_TABLE
+| function_typical (errors) | 0 | 0 at tt | one run | met |
+| retention (errors) | 0 | 0 | 0 at all five corners | met |
+| startup (errors) | 0 | no figure at ss and fs | 0 at tt, ff and sf | open: the simulation stops during the supply ramp at ss and fs |
+| retention_current, tt 1.2 V 85 C | 200 nA | 75.2 nA | one run | met |
+| retention_current_stretch | 80 nA | 75.2 nA | one run | met |
+| retention_current_fast, ff 1.32 V 85 C | reported | 530 nA | one run | reported |
+| wake | 50 ns | 42.33 ns at ss | 41.21 to 42.33 ns | met |
+| access | 5 ns | 2.15 ns at ss | 1.11 to 2.15 ns | met |
+| read_snm | 140 mV | 195.5 mV at fs | 195.5 to 268.3 mV | met |
+| hold_margin, ss 40 samples | 60 mV | 316.3 mV (sample 14) | 316.3 to 364.9 mV | met |
+| read_mismatch, ss 40 samples (errors) | 0 | 0 | 0 in every sample; bitline split at SAE 1105 to 1127 mV | met |
+| read_energy, tt | 3 pJ | 1.371 pJ | one run | met |
+| read_energy_stretch, tt | 1.5 pJ | 1.371 pJ | one run | met |
+| bitline_capacitance | 20% | none | | open: needs the drawn column |
+| model_access | 15% | none | | open: the model is not built |
+| sequencer_bench, _reset, _route, _slack_slow, _slack_fast | | none | | open: the model bench and the sequencer's flow are not built |
+
+The sleep testbench splits the retention current at tt, 1.2 V and 85 C by block: array 38.0 nA,
+header and its driver 18.6 nA, clamp buffer 0.3 nA, sequencer 18.1 nA, input pins 0.15 nA. VGND
+settles at 221 to 300 mV over the corners before every wake. While sixteen columns read, VDDP
+droops at most 47 mV behind the header and VGND bounces at most 19 mV (access testbench, ff).
+The bitlines are 1.1 V apart when SAE fires at ss, so the fixed sense delay is far longer than a
+read needs; the replica-bitline read that is to shorten it is not built yet.
 
 ## Ports
 
@@ -107,7 +130,7 @@ ran each testbench on 2026-12-25.
 | Testbench | Runs in CI | Cycles and sleeps a run | CPU a run, estimated | CPU a run, measured |
 |---|---|---|---|---|
 | `function` | 1 | 46.5 | 22 min | 22 min (tt) |
-| `retention` | 5 | 88.5 and 2 | 46 min | RETENTION_CPU |
+| `retention` | 5 | 88.5 and 2 | 46 min | 39 to 49 min (CI, all five ended between two readings of the process table), 62 min (ss, before the solver pacing) |
 | `sleep` | 6 | 15.5 and 1 | 9.5 min | 9.5 min (ff, fs, sf) |
 | `access` | 5 | 12.5 | 6 min | 5.3 min (ff) |
 | `energy` | 1 | 17.5 | 8 min | 8 min (tt) |
@@ -117,4 +140,5 @@ ran each testbench on 2026-12-25.
 | `snm` | 5 | DC sweep of one cell | | under 1 s |
 
 That comes to about 640 CPU minutes, so the CI run cannot reach its 30-minute aim on eight
-cores, and a single retention run alone takes about 46 minutes. CI_WALL
+cores, and a single retention run alone takes about 46 minutes. The CI run of 2026-12-25 on a
+clean clone took 73 minutes of wall time (4,391 s), of which the sign-off took 4,355 s.
