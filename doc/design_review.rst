@@ -62,7 +62,7 @@ First review
    * - 7
      - CI overruns 30 minutes.
      - medium
-     - Not met. A macro cycle costs 28 CPU seconds and a retention run takes 46 to 62 CPU
+     - Not met. A macro cycle costs 28 CPU seconds (``function`` at tt, schematic) and a retention run takes 39 to 62 CPU
        minutes, so the CI run is well past 30 minutes on eight cores. The README's CPU table
        gives the cost of each testbench.
      - CI wall time in the README.
@@ -75,7 +75,7 @@ First review
      - The sense delay is far longer than the split needs, so bitlines swing fully.
      - medium
      - The chain is sized from the module's bitline capacitance and the cell current.
-     - Still open. The ``read_mismatch`` run shows a bitline split of 1105 to 1127 mV at SAE
+     - Still open. The ``read_mismatch`` run of the CI (schematic) shows a bitline split of 1105 to 1127 mV at SAE
        over 40 samples at ss, so the chain is longer than a read needs. The ``read_energy`` row
        is met at 1.37 pJ all the same. The replica-bitline read is on the pending list.
    * - 10

@@ -9,7 +9,7 @@ the same host and harness, ran at the same corner.
 
 ## Runs
 
-Copies of the failing deck, each run to 110 ns:
+Copies of the failing deck (schematic), each run to 110 ns in plain ngspice:
 
 | Change | Result |
 |---|---|

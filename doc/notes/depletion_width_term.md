@@ -13,3 +13,5 @@ The per-width term holds the gate overlap, the fringe and the kit's gate-edge ju
 ## Limit
 
 The term is measured with the gate on the device's own rail, so the device is off. A conducting device on the node (half of the pull-downs on VGND, whose gates sit at VDD) also adds its gate-to-channel capacitance, which the budget does not hold. The VGND figure is therefore a lower bound.
+
+The fit and check errors come from `make depletion`, which sweeps the kit's device models in ngspice at every corner (single devices, no layout).

@@ -14,3 +14,5 @@ The weakest diode the kit allows is already too strong for 0.3 V at tt, 1.2 V an
 - The cost is small. The array draws 19.9 nA at 0.258 V and would draw about 17 nA at 0.3 V, both well inside its 45 nA share of the retention current.
 - The gain is hold margin. VGND stays between 0.22 and 0.30 V at all five corners, because the diode and the cell leakage track each other in temperature, and the hold margin at ss, 1.08 V, -20 C is 350 mV.
 - A higher VGND would need a stack of two diodes, a different topology that we have not simulated.
+
+The figures are from the footer sizing runs (plain ngspice on the xschem netlists of the bitcell and the footer, schematic), described in the note on footer, header and cell margin runs.

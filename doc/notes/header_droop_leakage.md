@@ -14,3 +14,7 @@ The header must droop less than about 50 mV under the assumed periphery load and
 - We sized the header for the leakage budget, which feeds the retention current row directly, at 220 um and L 0.25 um (28.3 nA).
 - The assumed load is pessimistic. A 1 ns pulse of 5 mA carries 5 pC, twice the 2.5 pC that the 3 pJ read energy limit allows a whole access at 1.2 V, and 1 mA at 50 MHz is eight times that limit.
 - The droop must be checked again with the real periphery. If it is too large, the choice is between a wider header (440 um: 56 nA, 68 mV at fs, 85 C; 660 um: 84 nA, 46 mV) and decoupling on VDDP, which leaks nothing in sleep because VDDP is then collapsed.
+
+The figures are from the header runs in the note on footer, header and cell margin runs (plain ngspice on the header's xschem netlist with an assumed load, schematic).
+
+Later, with the periphery built, the access testbench measured the droop under the real load, and the header was cut to 160 um (see the note on retention current against the 80 nA stretch goal).

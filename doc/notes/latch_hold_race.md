@@ -1,6 +1,6 @@
 # Input latch hold race against the host flops
 
-The first function run at tt (sixteen back-to-back writes, then reads) gave 80 wrong bits in
+The first function run at tt (`signoff sim signoff/haspr.toml function --corner tt_1p20V_25C`, schematic) (sixteen back-to-back writes, then reads) gave 80 wrong bits in
 21 reads. Every wrong bit read 1 where it should have read 0, and each wrong word was the OR of
 the word written and the word written in the next cycle.
 

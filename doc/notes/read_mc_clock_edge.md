@@ -12,4 +12,4 @@ The error came from the testbench, not from the slice. In the macro testbenches 
 
 A capacitor on the host clock net stands for the clock pins of the 31 flip-flops that were left out. The sg13g2_dfrbpq_1 clock pin takes 3.56 fF over a full swing at ss (3.75 fF at tt), measured as the gate charge of one kit flip-flop, so 31 pins come to 110 fF. With it the edge is 94 ps and the slice fires SAE within 1 ps of the macro at tt.
 
-The macro and slice figures after the fix are in the read_mc run notes.
+All figures here come from `signoff sim` runs of the access and read_mc testbenches on the schematic.

@@ -1,6 +1,6 @@
 # Retention testbench stopped at its first time point at ff
 
-In the CI run the retention testbench at ff, 1.32 V and 85 C stopped with "timestep too small"
+In the CI run (`signoff run`, schematic) the retention testbench at ff, 1.32 V and 85 C stopped with "timestep too small"
 at 0.46 ns, with trouble at the host clock buffer, before any clock edge. The other corners ran.
 
 The testbench started with `uic` and no preload, so all 256 cells began with both storage nodes

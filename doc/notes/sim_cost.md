@@ -21,3 +21,6 @@ Fix:
   when the header turns on into the collapsed periphery.
 - Device evaluation remains about 95% of the time, so the remaining cost scales with the number
   of cycles a testbench runs.
+
+The timings are from plain ngspice runs of the access testbench's deck at tt on the schematic,
+measured with `rusage`.

@@ -11,3 +11,5 @@ Splitting the butterfly where the smaller lobe is largest fixed that case, but t
 - The q1 lobe is taken at values of QB - Q below the split and the q0 lobe above it.
 - The split maximizes the smaller lobe first and the sum of the two lobes second, which places it at the metastable crossing of a bistable cell.
 - Curves with no eye now give zero or a negative margin, which is printed under the figure's name and reported as no eye, so the limit rejects it.
+
+The voltages above are from the synthetic curves in the tests of `haspr.snm`, not from a simulation.

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-In `signoff run` the start-up testbench gave no figure at two corners. ngspice stopped with
+In `signoff run` (schematic) the start-up testbench gave no figure at two corners. ngspice stopped with
 "timestep too small" (1.25e-21 s) while the macro supply was still ramping, both times with
 trouble at the host clock buffer's input stage (`xhost.xclk.net1`):
 
