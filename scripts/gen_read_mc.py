@@ -33,12 +33,8 @@ def slice_vectors(program):
 
 
 def preload(rows):
-    lines = []
-    for row in range(16):
-        bit = rows[row] >> COLUMN & 1
-        cell = f"{SLICE_PATH}.xcol{COLUMN}.xc{row}"
-        lines.append(f".ic v({cell}.q)={'{vdd}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vdd}'}")
-    return lines
+    return [gen_vectors.cell_ic(f"{SLICE_PATH}.xcol{COLUMN}.xc{row}", rows[row] >> COLUMN & 1)
+            for row in range(16)]
 
 
 def main():

@@ -286,15 +286,18 @@ BENCHES = {
 }
 
 
+def cell_ic(cell, bit):
+    """The .ic line that stores one bit in the bitcell at hierarchical path cell."""
+    return f".ic v({cell}.q)={'{vdd}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vdd}'}"
+
+
 def initial_conditions(rows, prefix):
     """.ic lines that preload the array, for testbenches that read a pattern they did not write."""
     lines = []
     for row in range(16):
         word = rows.get(row, checkerboard(row))
         for column in range(16):
-            bit = word >> column & 1
-            cell = f"{prefix}.xcol{column}.xc{row}"
-            lines.append(f".ic v({cell}.q)={'{vdd}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vdd}'}")
+            lines.append(cell_ic(f"{prefix}.xcol{column}.xc{row}", word >> column & 1))
     return lines
 
 
