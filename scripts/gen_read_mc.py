@@ -33,7 +33,7 @@ def slice_vectors(program):
 
 
 def preload(rows):
-    return [gen_vectors.cell_ic(f"{SLICE_PATH}.xcol{COLUMN}.xc{row}", rows[row] >> COLUMN & 1)
+    return [gen_vectors.cell_ic(f"{SLICE_PATH}.xcol{COLUMN}", row, rows[row] >> COLUMN & 1)
             for row in range(16)]
 
 

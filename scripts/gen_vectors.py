@@ -286,9 +286,12 @@ BENCHES = {
 }
 
 
-def cell_ic(cell, bit):
-    """The .ic line that stores one bit in the bitcell at hierarchical path cell."""
-    return f".ic v({cell}.q)={'{vdd}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vdd}'}"
+def cell_ic(column, row, bit):
+    """The .ic line that stores one bit in a row of the column at hierarchical path column. The
+    storage nodes are nets of the column itself, so the same name reaches the schematic and the
+    flat extracted column."""
+    true, complement = f"{column}.q{row}", f"{column}.qb{row}"
+    return f".ic v({true})={'{vdd}' if bit else '0'} v({complement})={'0' if bit else '{vdd}'}"
 
 
 def initial_conditions(rows, prefix):
@@ -297,7 +300,7 @@ def initial_conditions(rows, prefix):
     for row in range(16):
         word = rows.get(row, checkerboard(row))
         for column in range(16):
-            lines.append(cell_ic(f"{prefix}.xcol{column}.xc{row}", word >> column & 1))
+            lines.append(cell_ic(f"{prefix}.xcol{column}", row, word >> column & 1))
     return lines
 
 

@@ -7,7 +7,9 @@ E {}
 C {iopin.sym} -300 -240 0 0 {name=p1 lab=BL}
 C {iopin.sym} -300 -210 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -300 -180 0 0 {name=p3 lab=WL}
-C {iopin.sym} -300 -150 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -300 -165 0 0 {name=p7 lab=Q}
+C {iopin.sym} -300 -150 0 0 {name=p8 lab=QB}
+C {iopin.sym} -300 -135 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -120 0 0 {name=p5 lab=VGND}
 C {iopin.sym} -300 -90 0 0 {name=p6 lab=VSS}
 T {TRUE SIDE} -60 -90 0 0 0.25 0.25 {}
