@@ -314,6 +314,8 @@ def fit_corner(corner, process, temp, vdd, out_dir, points=SWEEP_POINTS, vmax=SW
             for name, value in zip(PARAM_NAMES[part], (law.c0, law.pb, law.mj)):
                 entry[name] = value
         entry["FC"] = FC
+        entry["at_search_bound"] = [name for name in (PARAM_NAMES[part][1] for part in PARTS)
+                                    if entry[name] >= PB_RANGE[1] * (1 - 1e-3)]
         entry["fit_rms_error_pct"] = 100 * fit.rms_error
         entry["fit_max_error_pct"] = 100 * fit.max_error
         entry["fit"] = [_geometry_record(d, curves[d[0]]) for d in fit_set]
@@ -329,6 +331,19 @@ def fit_corner(corner, process, temp, vdd, out_dir, points=SWEEP_POINTS, vmax=SW
     path = out_dir / f"{corner}.json"
     path.write_text(json.dumps(result, indent=2) + "\n")
     return path, result
+
+
+def bound_note(result):
+    found = [f"{SHORT[model]}_{name}" for model, entry in result["devices"].items()
+             for name in entry.get("at_search_bound", [])]
+    if not found:
+        return ""
+    names = " and ".join(found) if len(found) < 3 else ", ".join(found[:-1]) + " and " + found[-1]
+    if len(found) == 1:
+        return (f"note: {names} sits at the {PB_RANGE[1]:g} V search bound, "
+                f"so it is a fitting coefficient rather than a built-in potential")
+    return (f"note: {names} sit at the {PB_RANGE[1]:g} V search bound, "
+            f"so they are fitting coefficients rather than built-in potentials")
 
 
 def _geometry_record(device, curve):
@@ -490,6 +505,8 @@ def main(argv=None):
                 print(f"{SHORT[model]}_fit_max_error_pct = {entry['fit_max_error_pct']:.4f}")
                 worst = max(record["max_error_pct"] for record in entry["check"])
                 print(f"{SHORT[model]}_check_max_error_pct = {worst:.4f}")
+            if bound_note(result):
+                print(bound_note(result))
             print(f"wrote {path}", file=sys.stderr)
         else:
             corner_laws = load_params(args.params)

@@ -372,3 +372,14 @@ def test_kit_fit_at_typical_corner(tmp_path):
             curve = np.array(record["capacitance_f"])
             assert np.all(np.diff(curve) < 0), "capacitance must fall with reverse bias"
     assert nmos["CW"] > pmos["CW"]
+
+
+def test_bound_note_names_every_potential_at_the_bound():
+    result = {"devices": {"sg13_lv_nmos": {"at_search_bound": ["PW"]},
+                          "sg13_lv_pmos": {"at_search_bound": ["PHP", "PW"]}}}
+    note = depletion.bound_note(result)
+    assert "nmos_PW, pmos_PHP and pmos_PW sit at the 10 V search bound" in note
+    result["devices"]["sg13_lv_pmos"]["at_search_bound"] = []
+    assert "nmos_PW sits at" in depletion.bound_note(result)
+    result["devices"]["sg13_lv_nmos"]["at_search_bound"] = []
+    assert depletion.bound_note(result) == ""
