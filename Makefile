@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNERS := tt_1p20V_25C:tt:25:1.20 ss_1p08V_m20C:ss:-20:1.08 ff_1p32V_85C:ff:85:1.32 \
            sf_1p08V_m20C:sf:-20:1.08 fs_1p08V_85C:fs:85:1.08
 
-.PHONY: all deps netlists vectors depletion test function clean
+.PHONY: all deps netlists vectors depletion rules test function clean
 all: deps netlists seq vectors depletion
 
 deps:
@@ -36,6 +36,11 @@ depletion:
 	  set -- $$(echo $$entry | tr ':' ' '); \
 	  python3 -m haspr.depletion fit --corner $$1 --process $$2 --temp $$3 --vdd $$4 --out build/depletion || exit 1; \
 	done
+
+# KIT RULES OF OUR OWN
+# LU.b and the wide-metal spacings, which the kit's KLayout deck leaves out.
+rules: build/layout/haspr_column.gds
+	python3 scripts/rules.py $< haspr_column
 
 include rtl/seq.mk
 
