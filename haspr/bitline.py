@@ -46,6 +46,7 @@ STEP_CURRENTS = (2e-6, 4e-6)
 STEP_DELAY = 20e-12
 STEP_RISE = 10e-12
 LINEARITY_LIMIT_PCT = 5.0
+RATE_LIMIT_PCT = 2.0
 
 
 class BitlineError(Exception):
@@ -391,9 +392,21 @@ def capacitance(crossings):
     lower = high * (crossings[("bottom", 1)] - crossings[("mid", 1)]) / (WINDOW_V / 2)
     result["upper_half"], result["lower_half"] = upper, lower
     result["linearity_pct"] = 100 * abs(upper - lower) / result["high_current"]
+    result["rate_spread_pct"] = 100 * abs(result["low_current"] - result["high_current"]) / result["measured"]
     if not result["measured"] > 0:
         raise BitlineError("the measured capacitance is not positive")
     return result
+
+
+def doubts(measured):
+    problems = []
+    if not measured["linearity_pct"] <= LINEARITY_LIMIT_PCT:
+        problems.append(f"the two halves of the window differ by {measured['linearity_pct']:.1f}%, "
+                        f"so the step did not see one capacitance")
+    if not measured["rate_spread_pct"] <= RATE_LIMIT_PCT:
+        problems.append(f"the two currents read {measured['rate_spread_pct']:.1f}% apart, "
+                        f"so the figure depends on the step's rate")
+    return problems
 
 
 def measure(column, header, netlist_file, vdd, expected, run_dir, node=BITLINE, storage=None):
@@ -493,14 +506,14 @@ def main(argv=None):
     print(f"measured_low_current_ff = {measured['low_current'] * 1e15:.4f}")
     print(f"measured_high_current_ff = {measured['high_current'] * 1e15:.4f}")
     print(f"linearity_pct = {measured['linearity_pct']:.3f}")
+    print(f"rate_spread_pct = {measured['rate_spread_pct']:.3f}")
     print(f"measured_ff = {measured['measured'] * 1e15:.4f}")
     print(f"cap_error_signed_pct = {error_pct:.3f}")
     print(f"cap_error_pct = {abs(error_pct):.3f}")
-    if measured["linearity_pct"] > LINEARITY_LIMIT_PCT:
-        print(f"bitline: error: the two halves of the window differ by {measured['linearity_pct']:.1f}%, "
-              f"so the step did not see one capacitance", file=sys.stderr)
-        return 1
-    return 0
+    problems = doubts(measured)
+    for problem in problems:
+        print(f"bitline: error: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

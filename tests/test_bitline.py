@@ -166,6 +166,8 @@ def test_capacitance_of_known_crossings():
     result = bitline.capacitance(crossings([1e-15 / 2.2e-6, 1e-15 / 4.2e-6]))
     assert result["measured"] == approx(10e-15, rel=1e-9)
     assert result["low_current"] == approx(10e-15 * 2 / 2.2, rel=1e-9)
+    assert result["high_current"] == approx(10e-15 * 4 / 4.2, rel=1e-9)
+    assert result["rate_spread_pct"] == approx(100 * (4 / 4.2 - 2 / 2.2), rel=1e-9)
     assert result["linearity_pct"] < 1e-9
 
 
@@ -178,6 +180,18 @@ def test_linearity_sees_a_change_inside_the_window():
     swapped = bitline.capacitance(crossings([0.5e-9, span], mids=[0.25e-9, 0.6 * span]))
     assert swapped["upper_half"] > swapped["lower_half"]
     assert swapped["linearity_pct"] == approx(40.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("linearity, spread, message", [
+    (0.5, 0.5, None), (6.0, 0.5, "halves of the window"), (0.5, 2.5, "two currents"),
+    (float("nan"), 0.5, "halves of the window"),
+])
+def test_doubtful_measurements_are_refused(linearity, spread, message):
+    problems = bitline.doubts({"linearity_pct": linearity, "rate_spread_pct": spread})
+    if message is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and message in problems[0]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -203,7 +217,7 @@ def test_simulated_linear_column_gives_its_capacitance_back(tmp_path):
     result = bitline.measure(column, header, LINEAR, 1.2, 8e-15, tmp_path / "run",
                              storage=bitline.storage_levels(column))
     assert result["measured"] == approx(9e-15, rel=2e-4)
-    assert result["linearity_pct"] < 0.05
+    assert result["linearity_pct"] < 0.05 and result["rate_spread_pct"] < 0.1
 
 
 def test_ngspice_error_fails(tmp_path):
