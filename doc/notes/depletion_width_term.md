@@ -15,3 +15,9 @@ The per-width term holds the gate overlap, the fringe and the kit's gate-edge ju
 The term is measured with the gate on the device's own rail, so the device is off. A conducting device on the node (half of the pull-downs on VGND, whose gates sit at VDD) also adds its gate-to-channel capacitance, which the budget does not hold. The VGND figure is therefore a lower bound.
 
 The fit and check errors come from `make depletion`, which sweeps the kit's device models in ngspice at every corner (single devices, no layout).
+
+## Reporting
+
+We keep the law's form for the per-width term rather than fitting it as a constant. A constant cannot follow the term's fall over the sweep, and at the typical corner it is off by up to 8.6% for NMOS and 15% for PMOS at the ends of the sweep. At the NMOS precharge bias of 1.2 V reverse a constant reads 6.2% high, and the term carries about two thirds of a cell drain's capacitance there, so the cell drains alone would move by about 4%. The bounded fit stays within 0.3%.
+
+Instead, each corner file lists under `at_search_bound` the potentials that the search left at its bound, and `python3 -m haspr.depletion fit` and the bitline bench print a note naming them. At the typical corner these are `nmos_PW` and `pmos_PW`.
