@@ -4,7 +4,7 @@
 .include spice/haspr_column.sp
 .include benches/hold_array.sp
 .include benches/vectors/sleep.ic
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * ARRAY IN SLEEP
 varray vdda 0 {vdd}
@@ -33,23 +33,24 @@ save vgnd vdd qt qc
 * mismatch samples at ss (gmin and source stepping both failed).
 * TSTEP 1 ns sets a first step short enough for the jump of every node from its initial value
 * (with TSTEP 100 us the first step was 6 us and did not converge); TMAX 100 us lets the solver
-* stride through the sleep.
-tran 1n 6m 0 100u uic
-meas tran vgnd_end find v(vgnd) at=6m
-meas tran vgnd_early find v(vgnd) at=5m
+* stride through the sleep. VGND settles within about 1 ms at ss and -20 C.
+tran 1n 2.5m 0 100u uic
+meas tran vgnd_end find v(vgnd) at=2.5m
+meas tran vgnd_early find v(vgnd) at=2m
 let vgnd_mv = vgnd_end * 1e3
-let vgnd_slope_mv_per_ms = (vgnd_end - vgnd_early) * 1e3
+let vgnd_slope_mv_per_ms = (vgnd_end - vgnd_early) * 2e3
 let supply = v(vdd)[length(v(vdd)) - 1]
 print vgnd_mv vgnd_slope_mv_per_ms
 
 * BUTTERFLY
-* The array is switched off for the sweep so that every point solves only the opened cell.
+* The array is switched off for the sweep, but every point still solves it. 2 mV steps halve
+* the run against 1 mV and moved the margin by 0.03 mV (ss, nominal, schematic).
 if abs(vgnd_slope_mv_per_ms) < 1
   alter vhold dc = vgnd_end
   alter varray dc = 0
   alter vsleep dc = 0
   alter vclamp dc = 0
-  dc vin 0 $&supply 1m
+  dc vin 0 $&supply 2m
   wrdata hold_butterfly.txt v(qt) v(qc)
 else
   echo Error: VGND has not settled, the hold margin is not taken

@@ -1,4 +1,4 @@
-* Haspr read_mc testbench: every row of a preloaded column read with the fixed sense delay on the slice
+* Haspr read_mc testbench: both values read from a preloaded column with the fixed sense delay on the slice
 
 .include build/xschem/haspr_bitcell.spice
 .include spice/haspr_column.sp
@@ -58,7 +58,7 @@ vmacro vddm 0 {vdd}
 xslice clk rst_n sleep ce we addr0 addr1 addr2 addr3 din0 dout0 ready vddm 0 haspr_slice
 
 * uic starts from the preload, as in the macro testbenches.
-.tran 1n 450n uic
+.tran 1n 150n uic
 .control
 save v(clk) v(xslice.sae) v(xslice.xcol0.bl) v(xslice.xcol0.blb) v(dout0) v(q0)
 run

@@ -5,6 +5,7 @@ import sys
 from haspr import waves
 
 TRACES = ["clk", "sae", "bl", "blb", "dout", "q"]
+SPLIT_TRACES = ["clk", "sae", "bl", "blb"]
 
 
 def nearest_edge(clock_edges, wanted, period):
@@ -12,6 +13,44 @@ def nearest_edge(clock_edges, wanted, period):
     if edge is None or abs(edge - wanted) > period / 4:
         raise waves.WaveError(f"no CLK edge near {wanted:g} s")
     return edge
+
+
+def split_at_sae(time, traces, edge, period, half, bit):
+    """The split in mV when SAE first rises within half a period of the edge, signed so that a
+    split towards the wrong value is negative, and SAE's delay from the edge; None without SAE."""
+    sae = waves.first_crossing_after(time, traces["sae"], half, 1, edge, edge + period / 2)
+    if sae is None:
+        return None
+    difference = waves.value_at(time, traces["bl"], sae) - waves.value_at(time, traces["blb"], sae)
+    return (difference if bit else -difference) * 1e3, sae - edge
+
+
+def column_splits(program, time, traces, vdd, column):
+    """The smallest split at SAE over the reads of a macro testbench, on one column. The words
+    are judged by readcheck, so a read whose SAE never rises is only counted here."""
+    period = program["period"]
+    half = vdd / 2
+    clock_edges = waves.crossings(time, traces["clk"], half, 1)
+    if not program["reads"]:
+        raise waves.WaveError("the program has no reads")
+    missing = 0
+    worst_split = worst_address = slowest_sae = None
+    for read in program["reads"]:
+        if read["word"] is None:
+            raise waves.WaveError(f"read of address {read['address']} before any write")
+        edge = nearest_edge(clock_edges, read["edge"], period)
+        found = split_at_sae(time, traces, edge, period, half, read["word"] >> column & 1)
+        if found is None:
+            missing += 1
+            continue
+        split, delay = found
+        if worst_split is None or split < worst_split:
+            worst_split, worst_address = split, read["address"]
+        slowest_sae = delay if slowest_sae is None else max(slowest_sae, delay)
+    if worst_split is None:
+        raise waves.WaveError("SAE rose in no read, so no split was measured")
+    return dict(sae_missing=missing, split_mv=worst_split, split_address=worst_address,
+                t_sae_ns=slowest_sae * 1e9)
 
 
 def check(program, time, traces, vdd):
@@ -37,15 +76,13 @@ def check(program, time, traces, vdd):
         captured = int(waves.value_at(time, traces["q"], read["sample"]) > half)
         errors += captured != bit
 
-        sae = waves.first_crossing_after(time, traces["sae"], half, 1, edge, edge + period / 2)
-        if sae is None:
+        found = split_at_sae(time, traces, edge, period, half, bit)
+        if found is None:
             errors += 1
         else:
-            difference = waves.value_at(time, traces["bl"], sae) - waves.value_at(time, traces["blb"], sae)
-            split = (difference if bit else -difference) * 1e3
+            split, delay = found
             if worst_split is None or split < worst_split:
                 worst_split, worst_address = split, read["address"]
-            delay = sae - edge
             slowest_sae = delay if slowest_sae is None else max(slowest_sae, delay)
 
         old = int(waves.value_at(time, traces["dout"], edge) > half) if previous is None else previous
@@ -70,14 +107,26 @@ def main(argv=None):
     parser.add_argument("program", help="JSON written by scripts/gen_read_mc.py")
     parser.add_argument("table", help="wrdata file of v(clk), SAE, BL, BLB, DOUT and the load flop's Q")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--column", type=int, choices=range(16), metavar="N",
+                        help="split of column N only, from a macro program and a table of CLK, SAE, BL and BLB")
     args = parser.parse_args(argv)
     try:
         program = json.load(open(args.program))
-        time, traces = waves.read_wrdata(args.table, TRACES)
-        result = check(program, time, traces, args.vdd)
+        if args.column is not None:
+            time, traces = waves.read_wrdata(args.table, SPLIT_TRACES)
+            result = column_splits(program, time, traces, args.vdd, args.column)
+        else:
+            time, traces = waves.read_wrdata(args.table, TRACES)
+            result = check(program, time, traces, args.vdd)
     except (OSError, ValueError, KeyError, TypeError) as error:
         print(f"splitcheck: {error}", file=sys.stderr)
         return 2
+    if args.column is not None:
+        print(f"sae_missing = {result['sae_missing']}")
+        print(f"split_mv = {result['split_mv']:.3f}")
+        print(f"split_address = {result['split_address']}")
+        print(f"t_sae_ns = {result['t_sae_ns']:.4f}")
+        return 0
     print(f"errors = {result['errors']}")
     print(f"reads = {result['reads']}")
     print(f"untimed_bits = {result['untimed_bits']}")

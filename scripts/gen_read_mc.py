@@ -12,11 +12,12 @@ SIGNALS = ["CLK", "RST_N", "SLEEP", "CE", "WE", "ADDR0", "ADDR1", "ADDR2", "ADDR
 
 
 def read_mc_program():
-    # Every row is read once in order. The checkerboard puts alternate bits in column 0, so DOUT
-    # toggles on every read.
+    # One read of each value: row 15 holds a 1 in column 0 and row 0 a 0, so DOUT toggles on both
+    # reads and every address bit changes between them. Each sample draws its own cells and
+    # amplifier, and two reads keep a sample near a CPU minute.
     program = gen_vectors.Program(preload=gen_vectors.checkerboard_rows())
     program.reset()
-    for address in range(16):
+    for address in (15, 0):
         program.read(address)
     program.idle()
     return program

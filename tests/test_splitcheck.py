@@ -145,3 +145,74 @@ def test_empty_program_fails(tmp_path, capsys):
     program, table = make_run(tmp_path, [1, 0], [0.15, -0.15])
     program.write_text(json.dumps(dict(period=PERIOD, reads=[])))
     assert run(capsys, program, table)[0] == 2
+
+
+# ONE COLUMN OF A MACRO TESTBENCH
+
+def macro_run(tmp_path, words, splits, column=3, sae_rises=None):
+    """The read_mc table cut to CLK, SAE, BL and BLB, with a macro program whose words hold the
+    column's bit."""
+    bits = [word >> column & 1 for word in words]
+    program, table = make_run(tmp_path, bits, splits, sae_rises=sae_rises)
+    rows = np.loadtxt(table)
+    np.savetxt(table, rows[:, :8])
+    reads = json.loads(program.read_text())["reads"]
+    for read, word in zip(reads, words):
+        del read["bit"]
+        read["word"] = word
+    program.write_text(json.dumps(dict(period=PERIOD, reads=reads)))
+    return program, table
+
+
+def run_column(capsys, program, table, column=3):
+    status = splitcheck.main([str(program), str(table), "--vdd", str(VDD), "--column", str(column)])
+    out = capsys.readouterr().out
+    return status, dict(line.split(" = ") for line in out.splitlines())
+
+
+def test_column_split_known_answer(tmp_path, capsys):
+    status, figures = run_column(capsys, *macro_run(tmp_path, [0xAAAA, 0x5555, 0xAAAA], [0.150, -0.220, 0.180]))
+    assert status == 0
+    assert float(figures["split_mv"]) == pytest.approx(150.0, abs=1.0)
+    assert int(figures["split_address"]) == 3
+    assert float(figures["t_sae_ns"]) == pytest.approx(SAE_DELAY * 1e9, abs=0.01)
+    assert float(figures["sae_missing"]) == 0
+    assert "errors" not in figures
+
+
+def test_column_bit_comes_from_the_named_column(tmp_path, capsys):
+    # Column 3 of 0xAAAA is a 1, column 2 a 0: the same bitlines read against column 2 split the wrong way.
+    program, table = macro_run(tmp_path, [0xAAAA, 0x5555], [0.150, -0.150])
+    status, figures = run_column(capsys, program, table, column=2)
+    assert status == 0
+    assert float(figures["split_mv"]) == pytest.approx(-150.0, abs=1.0)
+
+
+@pytest.mark.parametrize("splits, address", [([0.150, -0.100, 0.200], 4), ([0.100, -0.150, 0.200], 3)])
+def test_column_smallest_split_in_either_order(tmp_path, capsys, splits, address):
+    status, figures = run_column(capsys, *macro_run(tmp_path, [0xAAAA, 0x5555, 0xAAAA], splits))
+    assert status == 0
+    assert float(figures["split_mv"]) == pytest.approx(100.0, abs=1.0)
+    assert int(figures["split_address"]) == address
+
+
+def test_column_read_without_sae_is_counted(tmp_path, capsys):
+    status, figures = run_column(capsys, *macro_run(tmp_path, [0xAAAA, 0x5555, 0xAAAA], [0.15, -0.12, 0.15],
+                                                    sae_rises=[True, False, True]))
+    assert status == 0
+    assert float(figures["sae_missing"]) == 1
+
+
+def test_column_mode_refuses_a_short_table(tmp_path, capsys):
+    program, table = macro_run(tmp_path, [0xAAAA, 0x5555], [0.15, -0.15])
+    rows = np.loadtxt(table)
+    np.savetxt(table, rows[:, :6])
+    assert run_column(capsys, program, table)[0] == 2
+
+
+def test_column_mode_refuses_a_read_before_any_write(tmp_path, capsys):
+    program, table = macro_run(tmp_path, [0xAAAA, 0x5555], [0.15, -0.15])
+    data = json.loads(program.read_text())
+    data["reads"][0]["word"] = None
+    program.write_text(json.dumps(data))
+    assert run_column(capsys, program, table)[0] == 2
