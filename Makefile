@@ -8,8 +8,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNERS := tt_1p20V_25C:tt:25:1.20 ss_1p08V_m20C:ss:-20:1.08 ff_1p32V_85C:ff:85:1.32 \
            sf_1p08V_m20C:sf:-20:1.08 fs_1p08V_85C:fs:85:1.08
 
-.PHONY: all deps netlists vectors depletion rules test function clean
-all: deps netlists seq vectors depletion
+.PHONY: all deps netlists layout png vectors depletion rules test function clean
+all: deps netlists layout seq vectors depletion
 
 deps:
 	python3 -m pip install -q -r requirements.txt
@@ -24,6 +24,21 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; echo "xschem could not find a symbol for $*"; exit 1; }
+
+# LAYOUT
+# The drawn column, from its Magic script, which writes its GDS relative to the checkout's root.
+# The old GDS is removed first, so that a script that stops half way leaves none behind.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/haspr_column.gds
+build/layout/haspr_column.gds: layout/haspr_column.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/haspr_column.log 2>&1 < /dev/null
+	@test -s $@ || { cat build/layout/haspr_column.log; echo "Magic wrote no GDS for haspr_column"; exit 1; }
+
+png: doc/haspr_column.png
+doc/haspr_column.png: build/layout/haspr_column.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 # VECTORS
 vectors:
