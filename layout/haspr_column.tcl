@@ -124,6 +124,14 @@ proc draw_cell {} {
 # COLUMN LINES
 # A bitline line is shared by rows 2k and 2k+1: bitline contacts, pull-up sources, the
 # N-well tap and the substrate taps, with VDD strapped up to its Metal3 rail.
+proc bitline_contact {y} {
+    global cell_width
+    pair ndc 0.72 [expr {$y - 0.08}] 0.88 [expr {$y + 0.08}]
+    pair m1 0.72 [expr {$y - 0.13}] 1.07 [expr {$y + 0.13}]
+    via1 0.87 $y
+    via1 [expr {$cell_width - 0.87}] $y
+}
+
 proc bitline_line {y} {
     global cell_width centre
     pair psd 0 [expr {$y - 0.245}] 0.42 [expr {$y + 0.245}]
@@ -131,11 +139,6 @@ proc bitline_line {y} {
     pair m1 0 [expr {$y - 0.15}] 0.44 [expr {$y + 0.15}]
     via1 0.15 $y
     via1 [expr {$cell_width - 0.15}] $y
-
-    pair ndc 0.72 [expr {$y - 0.08}] 0.88 [expr {$y + 0.08}]
-    pair m1 0.72 [expr {$y - 0.13}] 1.07 [expr {$y + 0.13}]
-    via1 0.87 $y
-    via1 [expr {$cell_width - 0.87}] $y
 
     pair pdc 1.64 [expr {$y - 0.08}] 1.80 [expr {$y + 0.08}]
     rect nsc [expr {$centre - 0.08}] [expr {$y - 0.08}] [expr {$centre + 0.08}] [expr {$y + 0.08}]
@@ -596,6 +599,9 @@ proc draw_array {} {
     }
     for {set row 1} {$row < $rows} {incr row 2} {
         bitline_line [expr {$row * $h}]
+    }
+    for {set row 1} {$row < $rows} {incr row 2} {
+        bitline_contact [expr {$row * $h}]
     }
 
     # Metal2 along the column
