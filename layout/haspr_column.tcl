@@ -35,6 +35,13 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
+# VSS vias on both edges of the column, centred on the edge so that neighbouring columns share them
+proc edge_vias {y} {
+    global cell_width
+    via1 0 $y
+    via1 $cell_width $y
+}
+
 # Via1 and Via2 stacked on (x, y). The Metal2 between them is drawn long enough for its minimum area.
 proc stack {x y} {
     via1 $x $y
@@ -93,7 +100,7 @@ proc draw_cell {} {
     pair poly 0 0.845 0.34 1.145
     pair poly 0.34 1.00 1.13 1.13
     pair pc 0.11 0.915 0.27 1.075
-    pair m1 0.06 0.915 0.32 1.13
+    pair m1 0 0.915 0.32 1.13  ;# out to the edge, where it meets the neighbour's pad
     rect m1 0 0.97 $cell_width 1.13
 
     # inverter gates: pull-down, then a riser in the gap up to the pull-up
@@ -135,10 +142,9 @@ proc bitline_contact {y} {
 proc bitline_line {y} {
     global cell_width centre
     pair psd 0 [expr {$y - 0.245}] 0.42 [expr {$y + 0.245}]
-    pair psc 0.07 [expr {$y - 0.08}] 0.23 [expr {$y + 0.08}]
+    pair psc 0.09 [expr {$y - 0.08}] 0.25 [expr {$y + 0.08}]  ;# 0.18 from the neighbour's tap contact
     pair m1 0 [expr {$y - 0.15}] 0.44 [expr {$y + 0.15}]
-    via1 0.15 $y
-    via1 [expr {$cell_width - 0.15}] $y
+    edge_vias $y
 
     pair pdc 1.64 [expr {$y - 0.08}] 1.80 [expr {$y + 0.08}]
     rect nsc [expr {$centre - 0.08}] [expr {$y - 0.08}] [expr {$centre + 0.08}] [expr {$y + 0.08}]
@@ -274,9 +280,8 @@ proc draw_sense {} {
     pair m1 1.01 -3.44 1.17 -1.73
     pair m1 1.66 -3.44 1.82 -2.87
     pair psd 0 -3.785 0.42 -3.295
-    pair psc 0.07 -3.62 0.23 -3.46
-    via1 0.15 -3.54
-    via1 [expr {$w - 0.15}] -3.54
+    pair psc 0.09 -3.62 0.25 -3.46
+    edge_vias -3.54
 }
 
 # WRITE DRIVER
@@ -292,23 +297,23 @@ proc draw_write_driver {} {
     rect poly 2.185 -0.77 2.315 -0.23
     rect poly 0 -0.77 $w -0.64
 
-    pair ndiff 0.195 -1.42 0.995 -0.30
-    foreach x {0.425 0.765} { pair ndc [expr {$x - 0.08}] -0.53 [expr {$x + 0.08}] -0.37 }
-    pair m1 0.295 -0.555 0.895 -0.345
+    pair ndiff 0.27 -1.42 1.07 -0.30  ;# 0.27 from the edge, so that the data gate's end cap stays 0.09 inside
+    foreach x {0.50 0.84} { pair ndc [expr {$x - 0.08}] -0.53 [expr {$x + 0.08}] -0.37 }
+    pair m1 0.37 -0.555 0.97 -0.345
     via1 0.595 -0.45
     via1 [expr {$w - 0.595}] -0.45
     pair m2 0.49 -0.595 0.70 0
 
     # data gates, taken inwards to their contacts and up to Metal2 (DB on the left, D on the right)
-    pair poly 0.015 -1.08 1.50 -0.95
+    pair poly 0.09 -1.08 1.50 -0.95
     pair poly 1.20 -1.25 1.50 -0.95
     pair pc 1.27 -1.18 1.43 -1.02
-    pair m1 1.10 -1.205 1.60 -0.995  ;# long enough for the Metal1 area rule
+    pair m1 1.15 -1.205 1.60 -0.995  ;# long enough for the Metal1 area rule
     via1 1.35 -1.10
     via1 [expr {$w - 1.35}] -1.10
 
-    foreach x {0.425 0.765} { pair ndc [expr {$x - 0.08}] -1.35 [expr {$x + 0.08}] -1.19 }
-    pair m1 0.295 -1.42 0.895 -1.19
+    foreach x {0.50 0.84} { pair ndc [expr {$x - 0.08}] -1.35 [expr {$x + 0.08}] -1.19 }
+    pair m1 0.37 -1.42 0.97 -1.19
     rect m1 0 -1.62 $w -1.42
 }
 
@@ -580,7 +585,8 @@ proc draw_output_driver {} {
     via1 2.25 -1.30
     stack 2.95 0
     pair psd 0 -2.52 0.42 -2.03
-    pair psc 0.07 -2.355 0.23 -2.195
+    pair psc 0.09 -2.355 0.25 -2.195
+    edge_vias -2.275
 }
 
 # ARRAY
@@ -606,7 +612,7 @@ proc draw_array {} {
 
     # Metal2 along the column
     set top [expr {$rows * $h}]
-    pair m2 0 0 0.25 $top
+    pair m2 -0.125 0 0.125 $top
     pair m2 0.765 0 0.975 $top
     pair m2 1.22 0 1.43 $top
     rect m2 [expr {$centre - 0.105}] 0 [expr {$centre + 0.105}] $top
@@ -625,10 +631,9 @@ proc draw_wiring {} {
     set dr $origin(output_driver)
 
     # VSS at both edges, on every VSS rail
-    pair m2 0 $bottom 0.25 0
-    foreach y [list $d1 [expr {$d2 - 2.615}] $ol [expr {$dr - 2.275}]] {
-        via1 0.15 $y
-        via1 [expr {$w - 0.15}] $y
+    pair m2 -0.125 $bottom 0.125 0
+    foreach y [list $d1 [expr {$d2 - 2.615}] $ol] {
+        edge_vias $y
     }
 
     # bitlines down to the write driver
@@ -722,7 +727,7 @@ proc draw_labels {} {
     # supplies, data and VGND
     port_label VDD m3 0 [expr {$h - 0.10}] 0.10 [expr {$h + 0.10}]
     edge_label VDDP $origin(sense) 0.10
-    port_label VSS m2 0 $bottom 0.25 [expr {$bottom + 0.10}]
+    port_label VSS m2 0 $bottom 0.125 [expr {$bottom + 0.10}]
     port_label VGND m2 1.22 [expr {$top - 0.10}] 1.43 $top
     port_label DIN m3 0.93 $bottom 1.13 [expr {$bottom + 0.10}]
     port_label DOUT m2 1.635 $bottom 1.845 [expr {$bottom + 0.10}]
