@@ -94,7 +94,7 @@ proc draw_cell {} {
     pair pdiff 1.57 0.86 1.72 1.20
     pair pdiff 1.57 1.20 1.87 [expr {$h + 0.15}]
     rect nsd [expr {$centre - 0.15}] [expr {$h - 0.205}] [expr {$centre + 0.15}] [expr {$h + 0.205}]
-    rect nwell 1.26 0 [expr {$cell_width - 1.26}] [expr {$h + 0.46}]
+    rect nwell 1.26 0 [expr {$cell_width - 1.26}] [expr {$h + 0.46}]  ;# 0.31 past the shared pull-up diffusion
 
     # wordline: poly over each access device, contacted at the cell edge to the Metal1 strap
     pair poly 0 0.845 0.34 1.145
@@ -217,7 +217,7 @@ proc draw_precharge {} {
 
 # SENSE AMPLIFIER
 # The cross-coupled gates are reached from the drains in a point-symmetric pair of Metal1 runs,
-# so that SAT and SAB see the same wiring. Drawn from the VDDP rail at y = 0.
+# so that the two runs match. Drawn from the VDDP rail at y = 0.
 proc draw_sense {} {
     global cell_width centre
     set w $cell_width
@@ -238,7 +238,7 @@ proc draw_sense {} {
     pair ndiff 0.94 -1.96 1.24 -1.66
     foreach x {0.52 1.09 1.61 2.25 2.89 3.41 3.98} { contact ndc $x -1.81 }
 
-    # gates: SAT drives g1 and g3, SAB drives g2 and g4
+    # gates: the buffers at the sides, the latch pair in the middle
     pair poly 0.74 -2.065 0.87 -0.11
     pair poly 1.865 -1.33 1.995 -0.11
     pair poly 1.80 -2.29 2.06 -1.33
@@ -263,7 +263,7 @@ proc draw_sense {} {
     rect m2 1.38 -0.955 1.59 0
     rect m2 2.91 -1.435 3.12 0
     rect m1 3.29 -0.89 4.06 -0.73
-    stack 3.435 -0.81
+    stack 3.485 -0.81  ;# as far from SAB as the BLB run allows
 
     # tail: two 0.6 um fingers either side of TAIL
     rect ndiff 1.59 -3.25 2.91 -2.65
@@ -362,7 +362,7 @@ proc draw_din_delay {} {
     rect m1 2.14 -0.86 3.61 -0.70
     rect pc 3.40 -0.86 3.56 -0.70
     rect m1 3.82 -1.59 3.98 -0.36
-    rect m1 3.735 -1.59 4.03 -1.125
+    rect m1 3.735 -1.59 4.03 -1.125  ;# filled out to the via, so that no notch is left
     via1 3.88 -1.23
 
     # VDD rail and the N-well taps shared with the second row
@@ -371,7 +371,7 @@ proc draw_din_delay {} {
         rect nsd [expr {$x - 0.15}] -2.48 [expr {$x + 0.15}] -2.07
         rect nsc [expr {$x - 0.08}] -2.355 [expr {$x + 0.08}] -2.195
     }
-    rect nwell 0 -4.88 $w -1.03
+    rect nwell 0 -4.88 $w -1.03  ;# on down over the second row's pMOS
 
     # D, reached from DIN in Metal3. The pMOS row sits 0.02 um lower than the nMOS pitch would put
     # it, so that the via fits between X0 and the VDDP contact.
@@ -390,6 +390,7 @@ proc draw_din_latch {} {
     global cell_width
     set w $cell_width
 
+    # LEB, LE and the VDDP rail, 0.21 um high where a via lands
     rect m1 0 0.675 $w 0.885
     rect m1 0 0.285 $w 0.495
     rect m1 0 -0.105 $w 0.105
@@ -413,9 +414,11 @@ proc draw_din_latch {} {
     rect ndiff 3.65 -2.33 3.95 -2.03
     foreach x {0.65 1.245} { contact ndc $x -2.13 }
     foreach x {1.755 2.35 3.23 3.80} { contact ndc $x -2.18 }
-    rect m1 0 -2.72 $w -2.51
     rect m1 1.165 -2.51 1.325 -2.05
     rect m1 2.27 -2.51 2.43 -2.10
+
+    # VSS rail, then the copies of LE and LEB
+    rect m1 0 -2.72 $w -2.51
     rect m1 0 -3.11 $w -2.90
     rect m1 0 -3.50 $w -3.29
 
@@ -457,7 +460,7 @@ proc draw_din_latch {} {
     rect m1 0.91 -1.50 2.825 -1.34
 
     # X in from the first row; Q and QB up to the write driver
-    rect m1 3.72 -0.805 4.025 -0.36
+    rect m1 3.72 -0.805 4.025 -0.36  ;# filled out to the via, so that no notch is left
     via1 3.88 -0.70
     via1 2.68 -1.42
     via1 0.60 -0.95
@@ -472,6 +475,7 @@ proc draw_output_latch {} {
     global cell_width
     set w $cell_width
 
+    # CLAMP, OLEB, OLE and the VSS rail
     rect m1 0 1.065 $w 1.225
     rect m1 0 0.675 $w 0.885
     rect m1 0 0.285 $w 0.495
@@ -496,6 +500,8 @@ proc draw_output_latch {} {
     rect pdiff 3.08 -1.81 3.95 -1.51
     foreach x {1.725 2.35 3.23 3.80} { contact pdc $x -1.66 }
     rect m1 2.27 -2.00 2.43 -1.74
+
+    # VDDP rail, then the copies of OLEB and OLE
     rect m1 0 -2.21 $w -2.00
     rect m1 0 -2.60 $w -2.39
     rect m1 0 -2.99 $w -2.78
@@ -537,7 +543,7 @@ proc draw_output_latch {} {
     rect m1 0.47 -0.97 0.63 -0.36
     rect poly 2.40 -1.44 2.70 -1.14
     rect pc 2.47 -1.37 2.63 -1.21
-    rect m1 1.645 -1.37 2.68 -1.21
+    rect m1 1.645 -1.37 2.68 -1.21  ;# capped along x, since a cap below would come within 0.16 of the VDDP contact
 
     # X in from the sense amplifier, OLN down to the driver, VDDP
     stack 3.85 -1.05
@@ -651,15 +657,15 @@ proc draw_wiring {} {
 
     # the sense amplifier's X down to the output latch
     set y [expr {$ol - 1.05}]
-    rect m3 3.335 $y 3.535 [expr {$origin(sense) - 0.81}]
-    rect m3 3.335 [expr {$y - 0.105}] 3.995 [expr {$y + 0.105}]
+    rect m3 3.385 $y 3.585 [expr {$origin(sense) - 0.81}]
+    rect m3 3.385 [expr {$y - 0.105}] 3.995 [expr {$y + 0.105}]
 
     # OLN to the driver
     set y [expr {$dr - 1.30}]
     rect m2 2.345 $y 2.555 [expr {$ol - 1.29}]
     rect m2 2.145 [expr {$y - 0.145}] 2.555 [expr {$y + 0.145}]
 
-    # DOUT and DIN to the bottom edge
+    # DOUT and DIN to the bottom edge; DIN rises under the D contact of the first latch row
     rect m2 1.635 $bottom 1.845 [expr {$dr - 2.52}]
     rect m3 0.93 $bottom 1.13 [expr {$d1 - 1.145}]
 
@@ -678,7 +684,7 @@ proc draw_wiring {} {
     rect m3 2.85 $dr 3.05 [expr {$y + 0.10}]
 
     # N-well of the output latch and driver, one region with its tap between them
-    rect nwell 1.20 [expr {$dr - 1.20}] $w [expr {$ol - 1.20}]
+    rect nwell 1.20 [expr {$dr - 1.20}] $w [expr {$ol - 1.20}]  ;# 0.29 round the tap, 0.24 needed
 }
 
 # LABELS
@@ -743,7 +749,7 @@ array set origin {
     output_latch -17.71
     output_driver -21.38
 }
-set bottom -24.11
+set bottom -24.11  ;# the foot of the DOUT join under the driver
 
 draw_cell
 load haspr_column -force
