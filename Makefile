@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNERS := tt_1p20V_25C:tt:25:1.20 ss_1p08V_m20C:ss:-20:1.08 ff_1p32V_85C:ff:85:1.32 \
            sf_1p08V_m20C:sf:-20:1.08 fs_1p08V_85C:fs:85:1.08
 
-.PHONY: all deps netlists layout png vectors depletion rules test function clean
+.PHONY: all deps netlists layout extract png vectors depletion rules test function crossings clean
 all: deps netlists layout seq vectors depletion
 
 deps:
@@ -36,6 +36,12 @@ build/layout/haspr_column.gds: layout/haspr_column.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/haspr_column.log 2>&1 < /dev/null
 	@test -s $@ || { cat build/layout/haspr_column.log; echo "Magic wrote no GDS for haspr_column"; exit 1; }
 
+# The flat extracted column that the macro testbenches simulate, written by the sign-off tool.
+extract: build/extracted/haspr_column.spice
+build/extracted/haspr_column.spice: build/layout/haspr_column.gds $(NETLISTS) spice/haspr_column.sp
+	signoff extract signoff/haspr_column.toml haspr_column
+	@test -s $@ || { echo "signoff extract wrote no netlist for haspr_column"; exit 1; }
+
 png: doc/haspr_column.png
 doc/haspr_column.png: build/layout/haspr_column.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
@@ -59,12 +65,18 @@ rules: build/layout/haspr_column.gds
 
 include rtl/seq.mk
 
-test: deps netlists seq
+test: deps netlists seq extract
 	python3 -m pytest -q tests
 
 # The typical-corner function testbench, the main job.
-function: deps netlists seq
+function: deps netlists seq layout
 	signoff sim signoff/haspr.toml function --corner tt_1p20V_25C
+
+# CROSSINGS OUTSIDE CI
+# Slow devices hot and fast devices cold, which the five corners leave out. Run once and recorded.
+crossings: deps netlists seq layout vectors
+	signoff sim signoff/haspr.toml access snm --corner ss_1p08V_m20C --at temp=85 --out build/crossings/ss_hot -j 2
+	signoff sim signoff/haspr.toml access snm --corner ff_1p32V_85C --at temp=-20 --out build/crossings/ff_cold -j 2
 
 clean:
 	rm -rf build

@@ -45,23 +45,8 @@ xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + VSS VSS VSS VSS VSS CLAMP VSS VSS VSS VSS dout15 VDD VDDP VGND VSS haspr_column
 
 * WIRE LOADS
-* The same estimates as the core: 6.7 fF a wordline, 70 fF on the VGND grid, 40 fF on VDDP.
-cw0 wl0 VSS 6.7f
-cw1 wl1 VSS 6.7f
-cw2 wl2 VSS 6.7f
-cw3 wl3 VSS 6.7f
-cw4 wl4 VSS 6.7f
-cw5 wl5 VSS 6.7f
-cw6 wl6 VSS 6.7f
-cw7 wl7 VSS 6.7f
-cw8 wl8 VSS 6.7f
-cw9 wl9 VSS 6.7f
-cw10 wl10 VSS 6.7f
-cw11 wl11 VSS 6.7f
-cw12 wl12 VSS 6.7f
-cw13 wl13 VSS 6.7f
-cw14 wl14 VSS 6.7f
-cw15 wl15 VSS 6.7f
-cvgnd VGND VSS 70f
-cvddp VDDP VSS 40f
+* The lines inside the columns are extracted with them. Outside, as in the core: VGND 7.2 fF to
+* the footer and VDDP 19 fF to the header and through the decoder.
+cvgnd VGND VSS 7.2f
+cvddp VDDP VSS 19f
 .ends

@@ -81,33 +81,12 @@ xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n sae iso ole oleb clamp wden le leb DIN15 DOUT15 VDD VDDP VGND VSS haspr_column
 
 * WIRE LOADS
-* Wordlines: 42 um of Metal1 (16 cells of 2.6 um) at 0.16 fF/um. Control lines run 50 um of Metal2
-* across the columns at 0.15 fF/um. Address lines run 35 um down the decoder. Figures per micron are
-* the kit's Magic extraction values for a minimum-width line between two neighbours.
-cw0 wl0 VSS 6.7f
-cw1 wl1 VSS 6.7f
-cw2 wl2 VSS 6.7f
-cw3 wl3 VSS 6.7f
-cw4 wl4 VSS 6.7f
-cw5 wl5 VSS 6.7f
-cw6 wl6 VSS 6.7f
-cw7 wl7 VSS 6.7f
-cw8 wl8 VSS 6.7f
-cw9 wl9 VSS 6.7f
-cw10 wl10 VSS 6.7f
-cw11 wl11 VSS 6.7f
-cw12 wl12 VSS 6.7f
-cw13 wl13 VSS 6.7f
-cw14 wl14 VSS 6.7f
-cw15 wl15 VSS 6.7f
-cpre pre_n VSS 7.5f
-csae sae VSS 7.5f
-ciso iso VSS 7.5f
-cole ole VSS 7.5f
-coleb oleb VSS 7.5f
-cwden wden VSS 7.5f
-cle le VSS 7.5f
-cleb leb VSS 7.5f
+* The columns abut, so the wordlines, column controls, VGND and the column rails that cross them
+* are drawn and extracted with the column. What remains are the wires outside the columns, at the
+* kit's Magic figures of 0.15 fF/um for a minimum line between two neighbours and 0.1 fF/um for a
+* rail: address lines run 35 um down the decoder, VGND runs 72 um of Metal2 along the array's
+* edge to the footer, and VDDP the same 72 um to the header and 120 um through the decoder and
+* timing block.
 cwlen wlen VSS 5.3f
 ca0 a0 VSS 5.3f
 cab0 ab0 VSS 5.3f
@@ -117,11 +96,8 @@ ca2 a2 VSS 5.3f
 cab2 ab2 VSS 5.3f
 ca3 a3 VSS 5.3f
 cab3 ab3 VSS 5.3f
-* VGND is a Metal1 and Metal2 grid over the array, about 700 um of line at 0.1 fF/um.
-cvgnd VGND VSS 70f
-* VDDP runs about 400 um of Metal1 and Metal2 rail through the column periphery (five rails of
-* 42 um), the decoder and the timing block, at 0.1 fF/um.
-cvddp VDDP VSS 40f
+cvgnd VGND VSS 7.2f
+cvddp VDDP VSS 19f
 .ends
 
 .subckt haspr_macro CLK RST_N SLEEP CE WE ADDR0 ADDR1 ADDR2 ADDR3

@@ -5,7 +5,8 @@
 *   their read levels, times fifteen
 * - junction loads: the depletion-law budget (build/depletion/ss_1p08V_m20C.json)
 * - read current: a lumped read path for each row (ng=15 devices of the cell's own sizes)
-* The macro's wire loads are kept as they are, because the wires still cross the whole array.
+* - wire loads: the drawn column's extracted capacitance of each line (Magic, capacitance only),
+*   times fifteen, and the macro's estimates for the wires outside the columns
 .subckt haspr_slice CLK RST_N SLEEP CE WE ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DOUT0 READY VDD VSS
 
 * POWER MODES
@@ -89,9 +90,10 @@ xlg15 lbl wl15 lq15 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p 
 xld15 lq15 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
 * Fifteen fingers of the precharge device on the discharging side.
 xlpre lbl pre_n VDD VDD sg13_lv_pmos w=9.0u l=0.13u ng=15 m=1 ad=3.06p as=1.53p pd=28.2u ps=23.1u
-* Rest of fifteen bitlines by the budget: 8.84 fF for bl, less 16 PG drains (2.39 fF) and the
-* precharge drain (0.53 fF) that the lumped devices carry, is 5.91 fF a column.
-clbl lbl VSS 88.7f
+* Rest of fifteen bitlines: 5.04 fF of junction by the depletion-law budget at ss and 10.95 fF of
+* extracted wire a column, less the 16 PG drains (2.39 fF) and the precharge drain (0.53 fF) that
+* the lumped devices carry, is 13.07 fF a column.
+clbl lbl VSS 196.1f
 
 * GATE LOADS OF COLUMNS 1 TO 15
 * Figures per column from the gate-charge runs at ss (fF): PG 0.289 with its source low and
@@ -132,30 +134,34 @@ clwden wden VSS 34.5f
 clvgnd VGND VSS 86.8f
 
 * WIRE LOADS
-cw0 wl0 VSS 6.7f
-cw1 wl1 VSS 6.7f
-cw2 wl2 VSS 6.7f
-cw3 wl3 VSS 6.7f
-cw4 wl4 VSS 6.7f
-cw5 wl5 VSS 6.7f
-cw6 wl6 VSS 6.7f
-cw7 wl7 VSS 6.7f
-cw8 wl8 VSS 6.7f
-cw9 wl9 VSS 6.7f
-cw10 wl10 VSS 6.7f
-cw11 wl11 VSS 6.7f
-cw12 wl12 VSS 6.7f
-cw13 wl13 VSS 6.7f
-cw14 wl14 VSS 6.7f
-cw15 wl15 VSS 6.7f
-cpre pre_n VSS 7.5f
-csae sae VSS 7.5f
-ciso iso VSS 7.5f
-cole ole VSS 7.5f
-coleb oleb VSS 7.5f
-cwden wden VSS 7.5f
-cle le VSS 7.5f
-cleb leb VSS 7.5f
+* Lines across columns 1 to 15, extracted per column (fF): wordline 1.78, PRE_N 1.25, SAE 1.28,
+* ISO 1.36, OLE 5.20, OLEB 5.39, LE 5.36, LEB 5.45, CLAMP 2.33, WDEN 1.45, VGND 21.07, VDDP 12.02.
+* Outside the columns, as in the macro: address lines 5.3 fF, VGND 7.2 fF and VDDP 19 fF.
+cw0 wl0 VSS 26.7f
+cw1 wl1 VSS 26.7f
+cw2 wl2 VSS 26.7f
+cw3 wl3 VSS 26.7f
+cw4 wl4 VSS 26.7f
+cw5 wl5 VSS 26.7f
+cw6 wl6 VSS 26.7f
+cw7 wl7 VSS 26.7f
+cw8 wl8 VSS 26.7f
+cw9 wl9 VSS 26.7f
+cw10 wl10 VSS 26.7f
+cw11 wl11 VSS 26.7f
+cw12 wl12 VSS 26.7f
+cw13 wl13 VSS 26.7f
+cw14 wl14 VSS 26.7f
+cw15 wl15 VSS 26.7f
+cpren pre_n VSS 18.7f
+csae sae VSS 19.2f
+ciso iso VSS 20.4f
+cole ole VSS 78.0f
+coleb oleb VSS 80.8f
+cle le VSS 80.4f
+cleb leb VSS 81.8f
+cclamp clamp VSS 35.0f
+cwden wden VSS 21.8f
 cwlen wlen VSS 5.3f
 ca0 a0 VSS 5.3f
 cab0 ab0 VSS 5.3f
@@ -165,5 +171,6 @@ ca2 a2 VSS 5.3f
 cab2 ab2 VSS 5.3f
 ca3 a3 VSS 5.3f
 cab3 ab3 VSS 5.3f
-cvgnd VGND VSS 70f
+cvgnd VGND VSS 323f
+cvddp VDDP VSS 199f
 .ends

@@ -101,16 +101,16 @@ C {lab_pin.sym} 1280 -250 0 0 {name=l55 lab=WLEN}
 C {lab_pin.sym} 1320 -220 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 1320 -250 0 1 {name=l57 lab=VSS}
 T {WORDLINE DRIVER} 1700 -750 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -500 0 0 {name=MPWL l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.544p pd=3.88u as=0.544p ps=3.88u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -500 0 0 {name=MPWL l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.544p pd=3.88u as=1.088p ps=7.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1720 -530 0 1 {name=l58 lab=VDDP}
 C {lab_pin.sym} 1680 -500 0 0 {name=l59 lab=WLB}
 C {lab_pin.sym} 1720 -470 0 1 {name=l60 lab=WL}
 C {lab_pin.sym} 1720 -500 0 1 {name=l61 lab=VDD}
-T {32 access gates and 42 um of wire in under 0.1 ns} 1740 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -350 0 0 {name=MNWL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.204p pd=1.88u as=0.204p ps=1.88u
+T {32 access gates and 28 fF of extracted wordline across sixteen columns; the gate ahead keeps its size, because WLEN is a narrow pulse shared by all sixteen rows} 1740 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -350 0 0 {name=MNWL l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.204p pd=1.88u as=0.408p ps=3.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1720 -380 0 1 {name=l62 lab=WL}
 C {lab_pin.sym} 1680 -350 0 0 {name=l63 lab=WLB}

@@ -22,16 +22,16 @@ C {iopin.sym} -600 -180 0 0 {name=p15 lab=VDDP}
 C {iopin.sym} -600 -150 0 0 {name=p16 lab=VDD}
 C {iopin.sym} -600 -120 0 0 {name=p17 lab=VSS}
 T {CLOCK BUFFER} 0 -1650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1500 0 0 {name=MPC1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.408p pd=3.08u as=0.408p ps=3.08u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1500 0 0 {name=MPC1 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.408p pd=3.08u as=0.816p ps=6.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 -1530 0 1 {name=l18 lab=VDDP}
 C {lab_pin.sym} -20 -1500 0 0 {name=l19 lab=CLK}
 C {lab_pin.sym} 20 -1470 0 1 {name=l20 lab=CLKB}
 C {lab_pin.sym} 20 -1500 0 1 {name=l21 lab=VDD}
 T {the pin reaches gates only} 40 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1400 0 0 {name=MNC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.204p pd=1.88u as=0.204p ps=1.88u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1400 0 0 {name=MNC1 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.204p pd=1.88u as=0.408p ps=3.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 -1430 0 1 {name=l22 lab=CLKB}
 C {lab_pin.sym} -20 -1400 0 0 {name=l23 lab=CLK}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 1820 -1530 0 1 {name=l98 lab=VDDP}
 C {lab_pin.sym} 1780 -1500 0 0 {name=l99 lab=wd[9:1],A1}
 C {lab_pin.sym} 1820 -1470 0 1 {name=l100 lab=A2,wd[9:1]}
 C {lab_pin.sym} 1820 -1500 0 1 {name=l101 lab=VDD}
-T {ten long stages keep the write wordline up as long as before the sense chain was cut} 1840 -1510 0 0 0.2 0.2 {}
+T {ten long stages set the write wordline's width} 1840 -1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1400 0 0 {name=MNT[9:0] l=0.35u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.051p pd=0.98u as=0.051p ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -274,6 +274,7 @@ C {lab_pin.sym} 780 -600 0 0 {name=l151 lab=ISOB}
 C {lab_pin.sym} 820 -570 0 1 {name=l152 lab=VSS}
 C {lab_pin.sym} 820 -600 0 1 {name=l153 lab=VSS}
 T {OUTPUT LATCH ENABLE} 1000 -1000 0 0 0.25 0.25 {}
+T {OLE and OLEB each carry about 100 fF across sixteen columns, half of it from their coupling to each other (extracted)} 1300 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -850 0 0 {name=MPO1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.136p pd=1.48u as=0.136p ps=1.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -317,29 +318,29 @@ C {lab_pin.sym} 1120 -530 0 1 {name=l174 lab=no2}
 C {lab_pin.sym} 1080 -500 0 0 {name=l175 lab=WE_LB}
 C {lab_pin.sym} 1120 -470 0 1 {name=l176 lab=VSS}
 C {lab_pin.sym} 1120 -500 0 1 {name=l177 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MPO4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.408p pd=3.08u as=0.408p ps=3.08u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MPO4 l=0.13u w=3.6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.816p pd=6.16u as=0.816p ps=6.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1320 -730 0 1 {name=l178 lab=VDDP}
 C {lab_pin.sym} 1280 -700 0 0 {name=l179 lab=OLN3}
 C {lab_pin.sym} 1320 -670 0 1 {name=l180 lab=OLE}
 C {lab_pin.sym} 1320 -700 0 1 {name=l181 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -600 0 0 {name=MNO4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.204p pd=1.88u as=0.204p ps=1.88u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -600 0 0 {name=MNO4 l=0.13u w=1.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.408p pd=3.76u as=0.408p ps=3.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1320 -630 0 1 {name=l182 lab=OLE}
 C {lab_pin.sym} 1280 -600 0 0 {name=l183 lab=OLN3}
 C {lab_pin.sym} 1320 -570 0 1 {name=l184 lab=VSS}
 C {lab_pin.sym} 1320 -600 0 1 {name=l185 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=MPO5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.408p pd=3.08u as=0.408p ps=3.08u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=MPO5 l=0.13u w=3.6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.816p pd=6.16u as=0.816p ps=6.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1520 -730 0 1 {name=l186 lab=VDDP}
 C {lab_pin.sym} 1480 -700 0 0 {name=l187 lab=OLE}
 C {lab_pin.sym} 1520 -670 0 1 {name=l188 lab=OLEB}
 C {lab_pin.sym} 1520 -700 0 1 {name=l189 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -600 0 0 {name=MNO5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.204p pd=1.88u as=0.204p ps=1.88u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -600 0 0 {name=MNO5 l=0.13u w=1.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.408p pd=3.76u as=0.408p ps=3.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1520 -630 0 1 {name=l190 lab=OLEB}
 C {lab_pin.sym} 1480 -600 0 0 {name=l191 lab=OLE}
@@ -536,44 +537,44 @@ C {lab_pin.sym} 1080 0 0 0 {name=l295 lab=PREB}
 C {lab_pin.sym} 1120 30 0 1 {name=l296 lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=l297 lab=VSS}
 T {LATCH ENABLE} 1300 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -250 0 0 {name=MPN1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.34p pd=2.68u as=0.34p ps=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -250 0 0 {name=MPN1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.34p pd=2.68u as=0.68p ps=5.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1320 -280 0 1 {name=l901 lab=VDDP}
 C {lab_pin.sym} 1280 -250 0 0 {name=l902 lab=CLKB}
 C {lab_pin.sym} 1320 -220 0 1 {name=l903 lab=LEB}
 C {lab_pin.sym} 1320 -250 0 1 {name=l904 lab=VDD}
-T {NAND of CLKB and ACCB: only two stages from the pin, so the latches close before a host flop's output moves} 1340 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -250 0 0 {name=MPN2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.34p pd=2.68u as=0.34p ps=2.68u
+T {NAND of CLKB and ACCB: only two stages from the pin, so the latches close before a host flop's output moves. LE and LEB carry about 100 fF each (extracted)} 1340 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -250 0 0 {name=MPN2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.34p pd=2.68u as=0.68p ps=5.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1520 -280 0 1 {name=l905 lab=VDDP}
 C {lab_pin.sym} 1480 -250 0 0 {name=l906 lab=ACCB}
 C {lab_pin.sym} 1520 -220 0 1 {name=l907 lab=LEB}
 C {lab_pin.sym} 1520 -250 0 1 {name=l908 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -100 0 0 {name=MNN1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.408p pd=3.08u as=0.168p ps=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -100 0 0 {name=MNN1 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.408p pd=3.08u as=0.816p ps=6.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1420 -130 0 1 {name=l909 lab=LEB}
 C {lab_pin.sym} 1380 -100 0 0 {name=l910 lab=CLKB}
 C {lab_pin.sym} 1420 -70 0 1 {name=l911 lab=nn}
 C {lab_pin.sym} 1420 -100 0 1 {name=l912 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MNN2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.168p pd=2.68u as=0.408p ps=3.08u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MNN2 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.408p pd=3.08u as=0.816p ps=6.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1420 -30 0 1 {name=l913 lab=nn}
 C {lab_pin.sym} 1380 0 0 0 {name=l914 lab=ACCB}
 C {lab_pin.sym} 1420 30 0 1 {name=l915 lab=VSS}
 C {lab_pin.sym} 1420 0 0 1 {name=l916 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MPN4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-ad=0.408p pd=3.08u as=0.408p ps=3.08u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MPN4 l=0.13u w=3.6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.816p pd=6.16u as=0.816p ps=6.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1720 -130 0 1 {name=l917 lab=VDDP}
 C {lab_pin.sym} 1680 -100 0 0 {name=l918 lab=LEB}
 C {lab_pin.sym} 1720 -70 0 1 {name=l919 lab=LE}
 C {lab_pin.sym} 1720 -100 0 1 {name=l920 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=MNN4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.204p pd=1.88u as=0.204p ps=1.88u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=MNN4 l=0.13u w=1.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.408p pd=3.76u as=0.408p ps=3.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1720 -30 0 1 {name=l921 lab=LE}
 C {lab_pin.sym} 1680 0 0 0 {name=l922 lab=LEB}
