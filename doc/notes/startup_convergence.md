@@ -30,8 +30,35 @@ host clock, on the full bench supply, drives the macro's CLK pin. The clock inpu
 timing block's inverter on VDDP and the sequencer's kit cells on VDD. The cause is not found
 yet.
 
+## Third attempt: pins on the macro's supply
+
+The host was replaced by PWL pin sources whose high level, and the clock's, ramp with the macro
+supply, as a host on the same supply would. Runs with `signoff sim signoff/haspr.toml startup`
+(schematic):
+
+| Run | tt | ss | fs |
+|---|---|---|---|
+| PWL pins | stops at 57.16 ns | stops at 101.71 ns | |
+| PWL pins, clock points every 100 ps through the ramp | runs to the end, 0 errors | stops at 312.70 ns | stops at 213.38 ns |
+
+Every stop named `clk`, the node next to the clock source, and none printed a singular-matrix
+warning. The singular-matrix warning of the host runs at ss named the internal gate node of a
+host flip-flop's PMOS, which left with the host.
+
+At tt the header turns on at about 54 ns: SLEEP_ACT falls, VDDP rises from 0.30 to 0.58 V in
+3 ns, and every latch on VDDP resolves at once, while the solver takes 0.7 ns steps. A copy with
+`rshunt=1e12` stopped at the same 57.16 ns, and a copy with TMAX 100 ps ran past 70 ns. The clock
+source now has flat points every 100 ps from 5 to 105 ns (`RAMP_PACE` in
+`scripts/gen_vectors.py`), which holds the step there. With it the ramp passes at all three
+corners, and the stops move to 2.7 ns (ss) and 3.4 ns (fs) after a clock edge at full supply.
+That is the failure the energy testbench shows at tt (see the note on the PWL-driven
+testbenches), so it is no longer a start-up problem.
+
+We looked for a floating node in the flattened macro netlist and found none: every net reaches
+a transistor channel, a resistor or a source, and no net is reached only through transistors
+whose gates are tied off. A shunt on every node is therefore not in the deck.
+
 ## Status
 
-The row stays on the pending list. The next attempt is to find the device by bisecting the
-loads on the clock net at ss (the timing block's input inverter first), and then to try a
-start-up in which the host supply ramps with the macro's.
+The row stays on the pending list. The ramp is solved by pacing the solver. The remaining stop
+after a clock edge belongs to the PWL-driven testbenches as a whole.
