@@ -41,8 +41,16 @@ Cost: a 20 ns cycle without the host took about 17 to 20 s of CPU at tt (energy,
 126 to 150 s), against 28 s with the host. At that rate the retention testbench needs about
 27 minutes for its 82 cycles before its two sleeps, over its 18-minute budget.
 
+## Wake read of the sleep testbench
+
+A copy of the sleep deck with a 5 us sleep at tt shows the same miss. After the release the
+sequencer clears SLEEP_ACT and CLAMP, VDDP is back at 1.2 V, CE is latched high and LE toggles on
+every edge, but WLEN and SAE never fire, so DOUT stays low. The host version of the program
+read a word between reset and sleep. The converted program has no access before the sleep, so
+the timing block enters its first sleep straight from `uic`. That difference is the first thing
+to test.
+
 ## Status
 
 The testbenches stay on the host in the committed tree. Still open: the wake read of the sleep
-testbench (a 5 us sleep at tt is the next copy to run, with every node saved) and the stop after
-clock edges.
+testbench and the stop after clock edges.
