@@ -58,7 +58,7 @@ vmacro vddm 0 {vdd}
 xslice clk rst_n sleep ce we addr0 addr1 addr2 addr3 din0 dout0 ready vddm 0 haspr_slice
 
 * uic starts from the preload, as in the macro testbenches.
-.tran 1n 150n uic
+.tran 1n 170n uic
 .control
 save v(clk) v(xslice.sae) v(xslice.xcol0.bl) v(xslice.xcol0.blb) v(dout0) v(q0)
 run

@@ -136,3 +136,85 @@ Second review
        testbench (every corner) raises SLEEP for one edge after two writes, writes other words
        on the three edges that must be ignored, and reads both words back at the first served
        edge.
+
+Third review
+------------
+
+The third review read the first cut as built and the plan for the drawn column. Its figures came
+from the first cut's CI run and from hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 12
+     - With its layout key the column is one flat subcircuit, so a preload or probe that names a
+       node inside a cell instance (``xcol0.xc0.q``) finds no node in the extracted column.
+     - high
+     - Each cell's storage nodes are column nets (``q0`` to ``q15``, ``qb0`` to ``qb15``), and
+       the layout labels them on every placed cell. Preloads and probes use only column nets.
+     - ``tests/test_column_nodes.py`` checks every node that a testbench preloads or probes
+       inside a column against the schematic column and the netlist that ``signoff extract``
+       writes. Every macro testbench runs on sixteen extracted columns in CI.
+   * - 13
+     - Substrate taps on VGND would short VGND to VSS, in LVS (one extracted substrate node) and
+       in silicon.
+     - high
+     - Every substrate tap of the array lands on a VSS line in Metal2 that runs along both edges
+       of the column and is shared with the neighbour. VGND meets VSS only through the footer.
+     - LVS of the column (``signoff run signoff/haspr_column.toml``, match). The sleep testbench
+       on the extracted columns sees VGND rise to its sleep level.
+   * - 14
+     - The model would add the wordline path to the sense chain and take the split time twice.
+     - high
+     - Not built yet: the model comes next. Its access is clock-to-pulse plus pulse-to-SAE plus
+       resolve plus output.
+     - ``signoff/pending`` (``haspr:spec:model_access``).
+   * - 15
+     - A bitline contact left out of one cell is redrawn by its mirrored neighbour, and a long
+       sense-chain stage only widens the split, so neither planted fault would be caught.
+     - medium
+     - The layout fault leaves out the shared bitline contacts of one mirrored pair (rows 0
+       and 1). The model-moving circuit fault comes with the model. With the sense chain now of
+       minimum length, the slip of leaving it at the editor's default length changes nothing, so
+       another slip must be chosen then.
+     - The faults check of ``signoff/haspr_column.toml`` (LVS fails with the patch). The model
+       fault is on ``signoff/pending``.
+   * - 16
+     - The sequencer's flow would run inside ``signoff run`` after the benches that need it.
+     - high
+     - Not built yet: the flow comes with the model.
+     - ``signoff/pending`` (``haspr:spec:sequencer_route`` and the slack rows).
+   * - 17
+     - The CPU budget understated retention, and the whole CI run could reach 60 to 75 minutes.
+     - medium
+     - Only the function and access testbenches keep the host. The others drive the pins from
+       PWL sources, preload by ``.ic`` and run only the cycles their row needs. read_mc reads
+       one value each way, and hold settles over 2.5 ms.
+     - The CPU table and the CI wall time in the README.
+   * - 18
+     - The sense delay left the bitlines 1.1 V apart at SAE.
+     - medium
+     - Six minimum inverters from the access pulse to SAE, and the read wordline falls as SAE
+       fires. The sense amplifier's offset is 15.5 to 17.9 mV sigma over the corners (40
+       samples each, ``sa_offset`` testbench), so six sigma plus the mean is about 115 mV.
+     - The access and read_mc testbenches print the split at SAE; ``read_mismatch`` and
+       ``read_energy`` rows.
+   * - 19
+     - Start-up stopped at ss and fs while the macro's supply ramped under a powered host.
+     - medium
+     - The pins ramp with the macro's supply from PWL sources, as a host on the same supply
+       would. The third attempt is recorded in the start-up note.
+     - ``startup`` row at the five corners.
+   * - 20
+     - A shared diffusion given wholly to one device leaves the other with no junction area,
+       and the kit's wrapper then puts in its defaults.
+     - low
+     - Every device of the drawn column keeps its own source and drain areas.
+     - ``tests/test_column_nodes.py`` fails on any extracted device with no source or drain
+       area; ``bitline_capacitance`` row (module against the simulated extracted bitline).

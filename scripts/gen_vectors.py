@@ -224,9 +224,14 @@ def checkerboard_rows():
 
 
 def access_program():
+    # Each write inverts its row and is read straight back, so every column writes and reads both
+    # values and every DOUT bit toggles on every read. The writes keep the host's hold race on
+    # DIN, ADDR and WE in the bench at every corner.
     program = Program(preload=checkerboard_rows())
     program.reset()
-    for address in (0, 1, 2, 3, 14, 15):
+    program.read(14)
+    for address in (0, 15, 2, 13):
+        program.write(address, checkerboard(address) ^ 0xFFFF)
         program.read(address)
     program.idle()
     return program

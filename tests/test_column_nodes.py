@@ -75,3 +75,30 @@ def test_every_preloaded_or_probed_node_is_a_column_net(netlist):
     nets = subckt_nets(netlist.read_text(), "haspr_column")
     missing = {node: source for node, source in probed_column_nodes().items() if node not in nets}
     assert not missing, f"not nets of haspr_column in {netlist.name}: {missing}"
+
+
+# JUNCTION AREAS
+def zero_junction_devices(text):
+    zero = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0].upper() not in "XM":
+            continue
+        values = dict(f.split("=", 1) for f in fields if "=" in f)
+        if "w" in values and any(values.get(key, "0") in ("0", "0.0", "0f", "0p") for key in ("ad", "as")):
+            zero.append(fields[0])
+    return zero
+
+
+def test_a_device_with_no_source_area_is_found():
+    text = ("X1 d g s b sg13_lv_nmos ad=57f as=0 w=0.3u l=0.13u\n"
+            "X2 d g s b sg13_lv_nmos ad=57f as=60f w=0.3u l=0.13u\n"
+            "X3 d g s b sg13_lv_nmos ad=57f w=0.3u l=0.13u\n")
+    assert zero_junction_devices(text) == ["X1", "X3"]
+
+
+def test_every_extracted_device_keeps_its_junction_areas():
+    assert EXTRACTED.exists(), f"{EXTRACTED} is missing: run make extract"
+    text = EXTRACTED.read_text()
+    assert "sg13_lv_nmos" in text
+    assert not zero_junction_devices(text)
