@@ -155,19 +155,19 @@ C {lab_pin.sym} 1180 -1150 0 0 {name=l87 lab=ACCB}
 C {lab_pin.sym} 1220 -1120 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 1220 -1150 0 1 {name=l89 lab=VSS}
 T {SENSE AND WRITE DELAY CHAINS} 1600 -1650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1500 0 0 {name=MPS[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1500 0 0 {name=MPS[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1620 -1530 0 1 {name=l90 lab=VDDP}
-C {lab_pin.sym} 1580 -1500 0 0 {name=l91 lab=sd[5:1],ACC}
-C {lab_pin.sym} 1620 -1470 0 1 {name=l92 lab=A1,sd[5:1]}
+C {lab_pin.sym} 1580 -1500 0 0 {name=l91 lab=sd[7:1],ACC}
+C {lab_pin.sym} 1620 -1470 0 1 {name=l92 lab=A1,sd[7:1]}
 C {lab_pin.sym} 1620 -1500 0 1 {name=l93 lab=VDD}
-T {fixed sense delay: six minimum inverters track the decoder and wordline driver} 1640 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1400 0 0 {name=MNS[5:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {fixed sense delay: eight minimum inverters track the decoder and wordline driver} 1640 -1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1400 0 0 {name=MNS[7:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.051p pd=0.98u as=0.051p ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1620 -1430 0 1 {name=l94 lab=A1,sd[5:1]}
-C {lab_pin.sym} 1580 -1400 0 0 {name=l95 lab=sd[5:1],ACC}
+C {lab_pin.sym} 1620 -1430 0 1 {name=l94 lab=A1,sd[7:1]}
+C {lab_pin.sym} 1580 -1400 0 0 {name=l95 lab=sd[7:1],ACC}
 C {lab_pin.sym} 1620 -1370 0 1 {name=l96 lab=VSS}
 C {lab_pin.sym} 1620 -1400 0 1 {name=l97 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1500 0 0 {name=MPT[9:0] l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -351,7 +351,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -850 0 0 {name=MPL1 l=0.13u w=0.6u ng=1 m=1 
 ad=0.204p pd=1.88u as=0.084p ps=1.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1720 -880 0 1 {name=l194 lab=VDDP}
-C {lab_pin.sym} 1680 -850 0 0 {name=l195 lab=sd[4]}
+C {lab_pin.sym} 1680 -850 0 0 {name=l195 lab=sd[6]}
 C {lab_pin.sym} 1720 -820 0 1 {name=l196 lab=wp}
 C {lab_pin.sym} 1720 -850 0 1 {name=l197 lab=VDD}
 T {AOI22: in a read, off from two stages before A1, so the wordline falls as SAE fires} 1740 -860 0 0 0.2 0.2 {}
@@ -380,7 +380,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=MNL1 l=0.13u w=0.4u ng=1 m=1 
 ad=0.136p pd=1.48u as=0.056p ps=1.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1820 -630 0 1 {name=l210 lab=WLOFFB}
-C {lab_pin.sym} 1780 -600 0 0 {name=l211 lab=sd[4]}
+C {lab_pin.sym} 1780 -600 0 0 {name=l211 lab=sd[6]}
 C {lab_pin.sym} 1820 -570 0 1 {name=l212 lab=nl1}
 C {lab_pin.sym} 1820 -600 0 1 {name=l213 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -500 0 0 {name=MNL2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X

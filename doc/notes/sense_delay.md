@@ -37,9 +37,10 @@ Six sigma plus the mean is about 115 mV, which is the least split the chain must
 
 ## Fix
 
-- The sense chain is six minimum inverters (0.13 um), so it tracks the decoder and wordline
-  driver, which are built of minimum devices too.
-- In a read the wordline turns off from the chain's fourth stage, so it falls as SAE fires and the
+- The sense chain is eight minimum inverters (0.13 um), so it tracks the decoder and wordline
+  driver, which are built of minimum devices too. It was six on the schematic column, and grew
+  to eight on the extracted column (below).
+- In a read the wordline turns off from the chain's sixth stage, so it falls as SAE fires and the
   bitlines stop near the split that was sensed. A write keeps the full write pulse, now ten
   stages of 0.35 um so the write wordline stays as wide as before.
 - The access testbench prints the split at SAE for column 0 beside the access time.
@@ -51,8 +52,8 @@ left 373 to 378 mV at sf, the corner where the chain is fastest against the cell
 
 ## Before and after
 
-Access testbench at every corner, on the schematic with the column's bitline wire left out
-(`signoff sim signoff/haspr.toml access`, all reads correct in every run):
+Access testbench at every corner with the six-stage chain, on the schematic with the column's
+bitline wire left out (`signoff sim signoff/haspr.toml access`, all reads correct in every run):
 
 | Corner | Access before (ns) | Access after (ns) | Split at SAE after (mV) |
 |---|---|---|---|
@@ -63,6 +64,23 @@ Access testbench at every corner, on the schematic with the column's bitline wir
 | fs_1p08V_85C | 1.868 | 1.268 | 876 |
 
 Read energy at tt on the energy testbench with the host, same netlists: 1.273 pJ before and
-1.259 pJ after. The splits above are large because these runs carry no bitline wire. With the
-drawn column's extracted bitline (about 19 fF in all against about 8 fF of junctions) the split
-falls to the figures in the README.
+1.259 pJ after. The splits above are large because these runs carry no bitline wire.
+
+## On the extracted column
+
+With sixteen extracted columns (about 19 fF on each bitline in all) the six-stage chain left
+77 mV at SAE at sf, below the 115 mV that the offset asks. Two more minimum stages add about
+60 ps. On the one-column slice at sf (plain ngspice reruns of the read_mc deck, nominal sample)
+eight minimum stages gave 278 to 282 mV, six stages of 0.16 um 305 to 348 mV and six of 0.20 um
+493 to 497 mV, against 90 to 149 mV for six minimum stages. Eight minimum stages were kept.
+
+Access testbench on the extracted columns (`signoff sim signoff/haspr.toml access`, all reads
+correct in every run):
+
+| Corner | Six stages: access (ns) | split (mV) | Eight stages: access (ns) | split (mV) |
+|---|---|---|---|---|
+| tt_1p20V_25C | 1.304 | 180 | 1.349 | 348 |
+| ss_1p08V_m20C | 2.180 | 168 | 2.261 | 318 |
+| ff_1p32V_85C | 0.905 | 224 | 0.937 | 388 |
+| sf_1p08V_m20C | 1.678 | 77 | 1.735 | 217 |
+| fs_1p08V_85C | 1.683 | 207 | 1.744 | 389 |

@@ -47,9 +47,8 @@ host flip-flop's PMOS, which left with the host.
 
 At tt the header turns on at about 54 ns: SLEEP_ACT falls, VDDP rises from 0.30 to 0.58 V in
 3 ns, and every latch on VDDP resolves at once, while the solver takes 0.7 ns steps. A copy with
-`rshunt=1e12` stopped at the same 57.16 ns, and a copy with TMAX 100 ps ran past 70 ns. The clock
-source now has flat points every 100 ps from 5 to 105 ns (`RAMP_PACE` in
-`scripts/gen_vectors.py`), which holds the step there. With it the ramp passes at all three
+`rshunt=1e12` stopped at the same 57.16 ns, and a copy with TMAX 100 ps ran past 70 ns. A clock
+source with flat points every 100 ps from 5 to 105 ns held the step there. With it the ramp passes at all three
 corners, and the stops move to 2.7 ns (ss) and 3.4 ns (fs) after a clock edge at full supply.
 That is the failure the energy testbench shows at tt (see the note on the PWL-driven
 testbenches), so it is no longer a start-up problem.
@@ -60,5 +59,7 @@ whose gates are tied off. A shunt on every node is therefore not in the deck.
 
 ## Status
 
-The row stays on the pending list. The ramp is solved by pacing the solver. The remaining stop
-after a clock edge belongs to the PWL-driven testbenches as a whole.
+The row stays on the pending list after three attempts. The PWL-driven version was not kept,
+because its stop after a clock edge at full supply was not solved (see the note on the
+PWL-driven testbenches). The committed start-up testbench drives the pins from the host, as in
+the second attempt, and the CI run in the README gives its figures at each corner.
