@@ -193,9 +193,9 @@ from the first cut's CI run and from hand estimates.
    * - 17
      - The CPU budget understated retention, and the whole CI run could reach 60 to 75 minutes.
      - medium
-     - Only the function and access testbenches keep the host. The others drive the pins from
-       PWL sources, preload by ``.ic`` and run only the cycles their row needs. read_mc reads
-       one value each way, and hold settles over 2.5 ms.
+     - read_mc reads one value each way (a third of its cycles) and hold settles over 2.5 ms
+       (half its time). The PWL-driven testbenches were built but not kept, because they
+       stopped after clock edges; every macro testbench keeps the host.
      - The CPU table and the CI wall time in the README.
    * - 18
      - The sense delay left the bitlines 1.1 V apart at SAE.
@@ -208,9 +208,11 @@ from the first cut's CI run and from hand estimates.
    * - 19
      - Start-up stopped at ss and fs while the macro's supply ramped under a powered host.
      - medium
-     - The pins ramp with the macro's supply from PWL sources, as a host on the same supply
-       would. The third attempt is recorded in the start-up note.
-     - ``startup`` row at the five corners.
+     - The third attempt drove the pins from PWL sources that ramp with the macro's supply, as a
+       host on the same supply would. The ramp then passed at tt, ss and fs, but the runs stopped
+       after later clock edges at full supply, so the testbench keeps the host and the row stays
+       pending with its three attempts.
+     - ``startup`` row at the five corners; the start-up note.
    * - 20
      - A shared diffusion given wholly to one device leaves the other with no junction area,
        and the kit's wrapper then puts in its defaults.

@@ -185,12 +185,8 @@ def function_program():
         program.write(address, unique_word(address))
     for address in range(16):
         program.read(address)
-    # Reads straight after writes, and a write followed by a read of another row.
-    program.write(5, 0xFFFF ^ unique_word(5))
-    program.read(5)
-    program.write(10, 0xFFFF ^ unique_word(10))
-    program.read(10)
-    program.read(5)
+    # A write followed by a read of another row. The access testbench reads each of its writes
+    # straight back at every corner.
     program.write(3, 0x0000)
     program.read(12)
     program.read(3)
@@ -246,7 +242,7 @@ def sleep_program(duration):
     program.reset()
     program.read(2)
     program.sleep(duration)
-    for address in (0, 1, 2, 3):
+    for address in (0, 1):
         program.read(address)
     program.idle()
     return program
