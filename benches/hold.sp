@@ -33,10 +33,11 @@ save vgnd vdd qt qc
 * mismatch samples at ss (gmin and source stepping both failed).
 * TSTEP 1 ns sets a first step short enough for the jump of every node from its initial value
 * (with TSTEP 100 us the first step was 6 us and did not converge); TMAX 100 us lets the solver
-* stride through the sleep. VGND settles within about 1 ms at ss and -20 C.
-tran 1n 2.5m 0 100u uic
-meas tran vgnd_end find v(vgnd) at=2.5m
-meas tran vgnd_early find v(vgnd) at=2m
+* stride through the sleep. With the extracted columns VGND (about 0.35 pF) still moved 0.7 mV/ms
+* at 2.5 ms (ss, nominal), so the run goes to 4 ms.
+tran 1n 4m 0 100u uic
+meas tran vgnd_end find v(vgnd) at=4m
+meas tran vgnd_early find v(vgnd) at=3.5m
 let vgnd_mv = vgnd_end * 1e3
 let vgnd_slope_mv_per_ms = (vgnd_end - vgnd_early) * 2e3
 let supply = v(vdd)[length(v(vdd)) - 1]
