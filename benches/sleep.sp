@@ -26,19 +26,19 @@ xcore clk rst_n sleep ce we addr0 addr1 addr2 addr3
 
 * uic starts from the preload and the supply, because a DC solution of the whole macro costs
 * more than the run itself.
-.tran 10u 4.00027m uic
+.tran 10u 6.00027m uic
 .control
 run
 wrdata sleep.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 wrdata sleep_vgnd.dat v(xcore.vgnd)
-* Current window: the last 100 us of the sleep, which ends at the release edge (4.00015 ms).
-meas tran i_array avg i(varray) from=3.90015m to=4.00013m
-meas tran i_header avg i(vheader) from=3.90015m to=4.00013m
-meas tran i_clamps avg i(vclamps) from=3.90015m to=4.00013m
-meas tran i_sequencer avg i(vseq) from=3.90015m to=4.00013m
+* Current window: the last 100 us of the sleep, which ends at the release edge (6.00015 ms).
+meas tran i_array avg i(varray) from=5.90015m to=6.00013m
+meas tran i_header avg i(vheader) from=5.90015m to=6.00013m
+meas tran i_clamps avg i(vclamps) from=5.90015m to=6.00013m
+meas tran i_sequencer avg i(vseq) from=5.90015m to=6.00013m
 let pin_current = xcore:clk#branch + xcore:rst_n#branch + xcore:sleep#branch + xcore:ce#branch + xcore:we#branch + xcore:addr0#branch + xcore:addr1#branch + xcore:addr2#branch + xcore:addr3#branch
 let pin_current = pin_current + xcore:din0#branch + xcore:din1#branch + xcore:din2#branch + xcore:din3#branch + xcore:din4#branch + xcore:din5#branch + xcore:din6#branch + xcore:din7#branch + xcore:din8#branch + xcore:din9#branch + xcore:din10#branch + xcore:din11#branch + xcore:din12#branch + xcore:din13#branch + xcore:din14#branch + xcore:din15#branch
-meas tran i_pins avg pin_current from=3.90015m to=4.00013m
+meas tran i_pins avg pin_current from=5.90015m to=6.00013m
 let i_array_na = -i_array * 1e9
 let i_header_na = -i_header * 1e9
 let i_clamps_na = -i_clamps * 1e9

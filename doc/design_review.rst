@@ -211,7 +211,8 @@ from the first cut's CI run and from hand estimates.
      - The third attempt drove the pins from PWL sources that ramp with the macro's supply, as a
        host on the same supply would. The ramp then passed at tt, ss and fs, but the runs stopped
        after later clock edges at full supply, so the testbench keeps the host and the row stays
-       pending with its three attempts.
+       pending with its three attempts. With the extracted columns fs runs to its end and shows
+       a write on the ignored edge m+1 landing (the note on start-up at fs).
      - ``startup`` row at the five corners; the start-up note.
    * - 20
      - A shared diffusion given wholly to one device leaves the other with no junction area,

@@ -308,7 +308,7 @@ def initial_conditions(rows, prefix):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches/vectors")
-    parser.add_argument("--sleep", type=float, default=4e-3, help="settled-sleep length in seconds")
+    parser.add_argument("--sleep", type=float, default=6e-3, help="settled-sleep length in seconds")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
