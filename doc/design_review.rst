@@ -124,8 +124,9 @@ Second review
    * - 3
      - A checkerboard cannot show a wrong or second row selected at the corners.
      - medium
-     - The retention testbench also writes distinct words to rows 0, 1, 2, 4 and 8 and reads them
-       back at every corner.
+     - The retention testbench's pattern carries distinct words on rows 0, 1, 2, 4 and 8 and the
+       checkerboard elsewhere. It is written, slept and read back, then its inverse, at every
+       corner.
      - ``retention`` row.
    * - 4
      - A SLEEP pulse high on one edge only has two meanings.

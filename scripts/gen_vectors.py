@@ -194,23 +194,24 @@ def function_program():
     return program
 
 
+def retention_pattern(row):
+    # A checkerboard whose one-hot rows carry distinct words, so a row decoded twice, or in place
+    # of another, reads wrong. The inverse pattern still flips every cell.
+    return unique_word(row) if row in (0, 1, 2, 4, 8) else checkerboard(row)
+
+
 def retention_program(duration):
     # The array starts from the inverse of the first pattern, so the first writes flip every
     # cell. A cold start with every cell at VSS on both sides stopped the solver at ff.
-    program = Program(preload={row: checkerboard(row) ^ 0xFFFF for row in range(16)})
+    program = Program(preload={row: retention_pattern(row) ^ 0xFFFF for row in range(16)})
     program.reset()
     for inverse in (False, True):
         for address in range(16):
-            word = checkerboard(address)
+            word = retention_pattern(address)
             program.write(address, word ^ 0xFFFF if inverse else word)
         program.sleep(duration)
         for address in range(16):
             program.read(address)
-    # Distinct words on one-hot addresses: a row decoded twice, or instead of another, shows here.
-    for address in (0, 1, 2, 4, 8):
-        program.write(address, unique_word(address))
-    for address in (0, 1, 2, 4, 8):
-        program.read(address)
     program.idle()
     return program
 

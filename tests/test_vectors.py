@@ -24,9 +24,17 @@ def test_function_words_are_address_unique():
 
 def test_retention_reads_one_hot_rows_with_distinct_words():
     program = json.loads((ROOT / "benches/vectors/retention.json").read_text())
-    tail = program["reads"][-5:]
-    assert [r["address"] for r in tail] == [0, 1, 2, 4, 8]
-    assert len({r["word"] for r in tail}) == 5
+    reads = program["reads"]
+    assert len(reads) == 32
+    first, second = reads[:16], reads[16:]
+    for wake in (first, second):
+        words = {r["address"]: r["word"] for r in wake}
+        assert sorted(words) == list(range(16))
+        one_hot = [words[row] for row in (0, 1, 2, 4, 8)]
+        others = {words[row] for row in range(16) if row not in (0, 1, 2, 4, 8)}
+        assert len(set(one_hot)) == 5 and not set(one_hot) & others
+    # Every cell holds both values: the second pattern is the first inverted.
+    assert all(b["word"] == a["word"] ^ 0xFFFF for a, b in zip(first, second))
 
 
 def test_reads_follow_writes_through_the_program():

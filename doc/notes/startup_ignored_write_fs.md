@@ -10,6 +10,11 @@ row 9), and reads both rows at the first served edge. Row 9 read 0x0FF0: the wri
 ignored edge (m+1, where READY rises) was served. Row 6 read correctly, so the writes on n+1
 and m were ignored. tt and sf read correctly; ss and ff stopped in the solver.
 
+The sleep testbench at fs in the same CI run shows the same edge served: DOUT rose to 0xFFFF
+(row 0) within the cycle after edge m+1, where it must still be clamped low, so the read at m+2
+found no edge to time and the wake figure is missing (17 untimed bits, no wrong word). tt, ss,
+ff and sf kept DOUT low through m+1.
+
 ## Cause (not yet confirmed by probing)
 
 CE reaches its input latch through a NAND with READY, and the latch closes when LE falls after
