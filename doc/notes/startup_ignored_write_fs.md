@@ -15,19 +15,29 @@ The sleep testbench at fs in the same CI run shows the same edge served: DOUT ro
 found no edge to time and the wake figure is missing (17 untimed bits, no wrong word). tt, ss,
 ff and sf kept DOUT low through m+1.
 
-## Cause (not yet confirmed by probing)
+## Cause
 
 CE reaches its input latch through a NAND with READY, and the latch closes when LE falls after
-the clock edge. READY is launched by a kit flip-flop on the same edge m+1. If READY rises
-before LE has closed the latch (and before the delay inverters behind the NAND hold it off),
-CE passes and the access on m+1 is served. At fs the kit flip-flop is fast and the latch
-enable, which carries about 100 fF of extracted line, closes late. This is the input hold race
-of the latches, with READY in place of a host pin. The run wrote only DOUT and the load
-flip-flops, so READY and LE at edge m+1 have not been probed yet.
+the clock edge. A plain ngspice rerun of the CI's fs deck to 300 ns with probes showed, at edge
+m+1 (CLK at the pin crossing half supply at 290.14 ns):
+
+| Signal | Crosses half supply |
+|---|---|
+| READY rises | 290.43 ns |
+| CLAMP falls | 290.64 ns |
+| LE falls | 290.97 ns |
+| ce_l rises | 291.06 ns |
+| WLEN rises, wordline 9 rises | 291.54 ns, 291.79 ns |
+
+READY, launched by a kit flip-flop on the same edge, rises 0.55 ns before LE closes the latch,
+and the delay inverters behind the NAND do not hold it off that long, so ce_l rises and the
+access on m+1 is served. LE falls 0.83 ns after the edge here (0.68 ns at edge n+1), because
+it carries about 100 fF of extracted line. This is the input hold race of the latches, with
+READY in place of a host pin.
 
 ## Fix
 
-Not made in this issue: a fix changes the latch timing at every corner and needs the whole CI
-run again. The row stays on the pending list with this figure. The next step is to probe READY,
-LE and the CE latch at m+1 at fs, then make the READY that gates CE change only after the latch has
-closed, with margin at fs, and rerun start-up, function and access at every corner.
+Not made yet: a fix changes the latch timing at every corner and needs the whole CI run again.
+The rows stay on the pending list with these figures. The READY that gates CE must change only
+after the latch has closed, with margin at fs, and start-up, function, sleep and access must
+then run again at every corner.
