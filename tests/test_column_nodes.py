@@ -3,36 +3,24 @@ import re
 
 import pytest
 
+from haspr import netlist
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build/extracted/haspr_column.spice"
 SCHEMATIC = ROOT / "spice/haspr_column.sp"
 COLUMN_NODE = re.compile(r"\bxcol\d+\.(\w+)\)", re.IGNORECASE)
 
 
-def subckt_nets(text, name):
-    nets = set()
-    inside = False
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".subckt" and fields[1] == name:
-            inside = True
-            nets.update(fields[2:])
-            continue
-        if fields[0].lower() == ".ends" and inside:
-            break
-        if fields[0] == "+" and inside:
-            nets.update(f for f in fields[1:] if "=" not in f)
-            continue
-        if inside:
-            kind = fields[0][0].upper()
-            if kind in "CR":
-                nets.update(fields[1:3])
-            elif kind in "MX":
-                # nodes run up to the model or subcircuit name, the last field without '='
-                plain = [f for f in fields[1:] if "=" not in f]
-                nets.update(plain[:-1])
+def subckt_nets(path, name):
+    subckt = netlist.read(path).subckts[name.lower()]
+    nets = set(subckt.ports)
+    for _, tokens in subckt.elements:
+        nodes = [token for token in tokens[1:] if "=" not in token]
+        if tokens[0][0] in "cr":
+            nets.update(nodes[:2])
+        elif tokens[0][0] in "mx":
+            # nodes run up to the model or subcircuit name
+            nets.update(nodes[:-1])
     return nets
 
 
@@ -41,25 +29,28 @@ def probed_column_nodes():
     found = {}
     for path in sources:
         for node in COLUMN_NODE.findall(path.read_text()):
-            found.setdefault(node, path.name)
+            found.setdefault(node.lower(), path.name)
     return found
 
 
 # PARSER
-def test_nets_of_a_small_subckt():
-    text = """.subckt col A B VSS
+def test_nets_of_a_small_subckt(tmp_path):
+    path = tmp_path / "col.sp"
+    path.write_text(""".subckt col A B VSS
 X0 A g q VSS sg13_lv_nmos w=0.2u l=0.13u
 C1 q VSS 1f
 .ends
 .subckt other Z
 X1 Z Z Z Z sg13_lv_nmos
 .ends
-"""
-    assert subckt_nets(text, "col") == {"A", "B", "VSS", "g", "q"}
+""")
+    assert subckt_nets(path, "col") == {"a", "b", "vss", "g", "q"}
 
 
-def test_a_node_missing_from_the_netlist_is_reported():
-    nets = subckt_nets(".subckt col A\nC1 A q0 1f\n.ends\n", "col")
+def test_a_node_missing_from_the_netlist_is_reported(tmp_path):
+    path = tmp_path / "col.sp"
+    path.write_text(".subckt col A\nC1 A q0 1f\n.ends\n")
+    nets = subckt_nets(path, "col")
     assert "q0" in nets and "q16" not in nets
 
 
@@ -69,12 +60,12 @@ def test_benches_preload_and_probe_column_nodes():
     assert {"q0", "qb15", "bl", "blb"} <= set(nodes)
 
 
-@pytest.mark.parametrize("netlist", [SCHEMATIC, EXTRACTED], ids=["schematic", "extracted"])
-def test_every_preloaded_or_probed_node_is_a_column_net(netlist):
-    assert netlist.exists(), f"{netlist} is missing: run make extract"
-    nets = subckt_nets(netlist.read_text(), "haspr_column")
+@pytest.mark.parametrize("path", [SCHEMATIC, EXTRACTED], ids=["schematic", "extracted"])
+def test_every_preloaded_or_probed_node_is_a_column_net(path):
+    assert path.exists(), f"{path} is missing: run make extract"
+    nets = subckt_nets(path, "haspr_column")
     missing = {node: source for node, source in probed_column_nodes().items() if node not in nets}
-    assert not missing, f"not nets of haspr_column in {netlist.name}: {missing}"
+    assert not missing, f"not nets of haspr_column in {path.name}: {missing}"
 
 
 # JUNCTION AREAS
