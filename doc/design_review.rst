@@ -194,15 +194,15 @@ from the first cut's CI run and from hand estimates.
    * - 17
      - The CPU budget understated retention, and the whole CI run could reach 60 to 75 minutes.
      - medium
-     - read_mc reads one value each way (a third of its cycles) and hold settles over 2.5 ms
-       (half its time). The PWL-driven testbenches were built but not kept, because they
+     - read_mc reads one value each way (a third of its cycles) and hold settles over 4 ms
+       (two thirds of its time). The PWL-driven testbenches were built but not kept, because they
        stopped after clock edges; every macro testbench keeps the host.
      - The CPU table and the CI wall time in the README.
    * - 18
      - The sense delay left the bitlines 1.1 V apart at SAE.
      - medium
-     - Six minimum inverters from the access pulse to SAE, and the read wordline falls as SAE
-       fires. The sense amplifier's offset is 15.5 to 17.9 mV sigma over the corners (40
+     - Eight minimum inverters from the access pulse to SAE, and the read wordline falls as SAE
+       fires (six on the schematic column, two more for the extracted bitline). The sense amplifier's offset is 15.5 to 17.9 mV sigma over the corners (40
        samples each, ``sa_offset`` testbench), so six sigma plus the mean is about 115 mV.
      - The access and read_mc testbenches print the split at SAE; ``read_mismatch`` and
        ``read_energy`` rows.
