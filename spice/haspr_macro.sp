@@ -15,9 +15,22 @@ xhdr VDDH VDDP sleep_act clamp wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5
 + VSS VDDC haspr_header
 xftr VGND sleep_act VDD VSS haspr_footer
 
+* READY HOLD DELAY
+* READY leaves a kit flip-flop about 0.3 ns after the clock edge, while LE, carrying about
+* 100 fF of extracted line, closes the CE latch up to 0.83 ns after it (fs, 85 C). Two inverters
+* at L 1.5 um hold the READY that gates CE back by 0.8 ns (ff, -20 C) to 2.0 ns (fs, 85 C), so
+* it changes only after the latch has closed on the edge that launched it: the access on the
+* entry edge n is served and the one on m+1 ignored. Setup has the 10 ns low phase. On VDDP, so
+* they draw nothing in sleep.
+XMPR1 ready_d1 READY VDDP VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMNR1 ready_d1 READY VSS VSS sg13_lv_nmos w=0.15u l=1.5u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPR2 ready_d ready_d1 VDDP VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMNR2 ready_d ready_d1 VSS VSS sg13_lv_nmos w=0.15u l=1.5u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
 * INPUT LATCHES
-* CE is gated by READY ahead of its latch, so the timing block only ever sees latched signals.
-xlce CE READY le leb ce_l ce_lb VDDP VDD VSS haspr_latch
+* CE is gated by the delayed READY ahead of its latch, so the timing block only ever sees
+* latched signals.
+xlce CE ready_d le leb ce_l ce_lb VDDP VDD VSS haspr_latch
 xlwe WE VDDP le leb we_l we_lb VDDP VDD VSS haspr_latch
 xla0 ADDR0 VDDP le leb a0 ab0 VDDP VDD VSS haspr_latch
 xla1 ADDR1 VDDP le leb a1 ab1 VDDP VDD VSS haspr_latch

@@ -18,7 +18,12 @@ xhdr VDD VDDP sleep_act clamp wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 
 xftr VGND sleep_act VDD VSS haspr_footer
 
 * INPUT LATCHES
-xlce CE READY le leb ce_l ce_lb VDDP VDD VSS haspr_latch
+* READY hold delay, as in the macro
+XMPR1 ready_d1 READY VDDP VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMNR1 ready_d1 READY VSS VSS sg13_lv_nmos w=0.15u l=1.5u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPR2 ready_d ready_d1 VDDP VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMNR2 ready_d ready_d1 VSS VSS sg13_lv_nmos w=0.15u l=1.5u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xlce CE ready_d le leb ce_l ce_lb VDDP VDD VSS haspr_latch
 xlwe WE VDDP le leb we_l we_lb VDDP VDD VSS haspr_latch
 xla0 ADDR0 VDDP le leb a0 ab0 VDDP VDD VSS haspr_latch
 xla1 ADDR1 VDDP le leb a1 ab1 VDDP VDD VSS haspr_latch

@@ -37,7 +37,15 @@ READY in place of a host pin.
 
 ## Fix
 
-Not made yet: a fix changes the latch timing at every corner and needs the whole CI run again.
-The rows stay on the pending list with these figures. The READY that gates CE must change only
-after the latch has closed, with margin at fs, and start-up, function, sleep and access must
-then run again at every corner.
+Two inverters at L 1.5 um (`spice/haspr_macro.sp`, "READY hold delay", and the same in the
+one-column slice) now sit between READY and the CE latch's enable input. In a scratch deck of
+the pair alone, driving 2 fF from a 100 ps edge, they delay READY by 0.82 ns (ff, -20 C) to
+1.95 ns (fs, 85 C), so the READY that gates CE changes after LE has closed the latch on the edge
+that launched it, at both the entry edge n (served) and m+1 (ignored). Setup keeps the rest of
+the 10 ns low phase.
+
+Run after the fix: `signoff sim signoff/haspr.toml sleep --corner fs_1p08V_85C` (extracted
+columns) reads 0 wrong words with no untimed bit, DOUT clamped through m+1, wake 41.88 ns,
+access 1.74 ns, 79.8 nA in sleep. The start-up testbench at fs then stopped in the solver
+during the supply ramp (the note on start-up convergence). The other corners rerun in the CI
+run that the README cites.
