@@ -4,7 +4,11 @@
 .include spice/haspr_column.sp
 .include benches/hold_array.sp
 .include benches/vectors/sleep.ic
-.option method=gear reltol=1e-4 klu
+* trtol 1, the value ngspice takes in the testbenches with a host: at its default of 7, five of
+* the 40 samples on the extracted columns stopped with "timestep too small" at VDDP; at 1 all
+* five run, and sample 1 gives the same margin in 1.1 times the CPU time (the note on the hold
+* testbench on extracted columns).
+.option method=gear reltol=1e-4 klu trtol=1
 
 * ARRAY IN SLEEP
 varray vdda 0 {vdd}

@@ -22,7 +22,14 @@ xmacro clk rst_n sleep ce we addr0 addr1 addr2 addr3
 * more than the run itself. TSTEP 1 ns keeps the first step short, and TMAX 10 us lets
 * the solver stride across the sleeps between the clock source's pacing points.
 .tran 1n 12.00157m 0 10u uic
+* The host program's d_source makes ngspice lower trtol from its default 7 to 1 for the whole
+* deck. This testbench checks data, sleep currents and a wake time of about 42 ns, so it runs at
+* trtol 3 (xtrtol), in 0.67 of the time of trtol 1 on the retention deck at ss. At 7 the
+* retention testbench stopped 2.8 ns after a clock edge at ss, and no TMAX may bound the step
+* across a sleep. access, energy and read_mc, which time sub-nanosecond edges, keep trtol 1 (the
+* note on the host's truncation tolerance).
 .control
+set xtrtol=3
 run
 wrdata retention.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 wrdata retention_vgnd.dat v(xmacro.xcore.vgnd)

@@ -21,5 +21,26 @@ Each was a plain ngspice rerun of the CI's own deck for the sample, with its see
 
 No change ran all five, and a small change moves the stop from one sample to another, as in the
 start-up and PWL-driven testbenches. VDDP sits behind the off header and carries the extracted
-rail of sixteen columns with its coupling to their periphery. The cause is not found, the
-testbench keeps TSTEP 1 ns, and the row is on the pending list with the 35 figures.
+rail of sixteen columns with its coupling to their periphery.
+
+## Sixth attempt: trtol 1
+
+The hold testbench has no XSPICE device, so it ran at ngspice's default truncation tolerance
+of 7, where the host testbenches run at 1 (the note on the host's truncation tolerance). The
+same CI decks with `trtol=1` added, run with plain ngspice:
+
+| Sample | Hold margin | VGND after 4 ms |
+|---|---|---|
+| 5 | 342.54 mV | 298.0 mV |
+| 11 | 346.70 mV | 291.7 mV |
+| 14 | 339.35 mV | 303.6 mV |
+| 27 | 349.00 mV | 287.4 mV |
+| 28 | 357.40 mV | 272.1 mV |
+
+Sample 1, which ran before, gives 349.86 mV with either tolerance, in 43.4 s of CPU against
+39.4 s.
+
+## Fix
+
+The testbench sets `trtol=1`, with a comment. The row is judged again in the CI run that the
+README cites.

@@ -57,9 +57,25 @@ We looked for a floating node in the flattened macro netlist and found none: eve
 a transistor channel, a resistor or a source, and no net is reached only through transistors
 whose gates are tied off. A shunt on every node is therefore not in the deck.
 
+## Fourth attempt: a bounded step
+
+After the READY hold delay went in, the start-up testbench stopped during the ramp at fs as
+well (57.77 ns, `xhost.xclk.net1`). Copies of the decks with the hold delay, run to the end:
+
+| Change | ss | ff | fs |
+|---|---|---|---|
+| trtol 7 (`xtrtol`) | stops at 81.64 ns | stops at 43.44 ns | stops at 62.83 ns |
+| trtol 7, `rshunt=1e12` | stops at 81.64 ns | stops at 42.57 ns | runs, 0 errors |
+| trtol 7, the host's supply and reset ramping with the macro's | stops at 73.44 ns | stops at 43.09 ns | runs, 0 errors |
+| trtol 7, TMAX 100 ps | runs, 0 errors | runs, 0 errors | runs, 0 errors |
+
+The ramp passes where the step is bounded, which agrees with the third attempt (clock points
+every 100 ps through the ramp), and with the host's flip-flops kept, the clock edges at full
+supply pass too. The committed testbench runs at trtol 7 with TMAX 100 ps (the note on the
+host's truncation tolerance); it has no shunt, and its host stays on the steady bench supply.
+
 ## Status
 
-The row stays on the pending list after three attempts. The PWL-driven version was not kept,
-because its stop after a clock edge at full supply was not solved (see the note on the
-PWL-driven testbenches). The committed start-up testbench drives the pins from the host, as in
-the second attempt, and the CI run in the README gives its figures at each corner.
+The PWL-driven version of the third attempt was not kept (see the note on the PWL-driven
+testbenches). The committed start-up testbench drives the pins from the host with the bounded
+step of the fourth attempt, and the CI run in the README gives its figures at each corner.
