@@ -20,14 +20,10 @@ xmacro clk rst_n sleep ce we addr0 addr1 addr2 addr3
 * Sixteen writes back to back, sixteen reads, then reads straight after writes.
 * uic starts from the preload and the supply, because a DC solution of the whole macro costs
 * more than the run itself.
-.tran 1n 830n 0 100p uic
-* The host program's d_source makes ngspice lower trtol from its default 7 to 1 for the whole
-* deck. This testbench checks data, so it runs at the default 7 (xtrtol) with TMAX 100 ps: at
-* trtol 7 alone the retention testbench stopped after a clock edge at ss. On the retention deck
-* at ss the pair took 0.71 of the time of trtol 1. access, energy and read_mc, which time
-* sub-nanosecond edges, keep trtol 1 (the note on the host's truncation tolerance).
+.tran 1n 830n uic
+* It runs at the trtol of 1 that the host program's d_source sets: at 7 with TMAX 100 ps it
+* stopped 0.41 ns after its start from the preload (the note on the host's truncation tolerance).
 .control
-set xtrtol=7
 run
 wrdata function.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc

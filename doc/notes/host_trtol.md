@@ -53,7 +53,10 @@ copies needed for the whole run (8.5 minutes); they were not kept.
 
 ## Fix
 
-- start-up and function, which do not sleep: `xtrtol=7` and TMAX 100 ps.
+- start-up, which does not sleep: `xtrtol=7` and TMAX 100 ps.
+- function keeps trtol 1: with `xtrtol=7` and TMAX 100 ps it stopped with "timestep too small"
+  0.41 ns after its start from the preload (`uic`), at the host clock buffer, in the CI run of
+  commit 097a23c. Start-up starts from a DC solution instead.
 - retention and sleep: `xtrtol=3`, which ran the retention deck's first 19.5 cycles at ss in
   0.67 of the time of trtol 1, since no TMAX may bound the step across a sleep.
 - access, energy and read_mc, whose figures are sub-nanosecond edges, charge and the split at
