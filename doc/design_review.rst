@@ -62,9 +62,9 @@ First review
    * - 7
      - CI overruns 30 minutes.
      - medium
-     - Not met. A macro cycle costs 28 CPU seconds (``function`` at tt, schematic) and a retention run takes 39 to 62 CPU
-       minutes, so the CI run is well past 30 minutes on eight cores. The README's CPU table
-       gives the cost of each testbench.
+     - Not met. On sixteen extracted columns a retention run takes 54 to 56 minutes at trtol 3
+       (85 to 91 at trtol 1), so the CI run is well past 30 minutes on eight cores. The README's
+       CPU table gives the cost and the truncation tolerance of each testbench.
      - CI wall time in the README.
    * - 8
      - Decap fill on the sequencer leaks unseen.
@@ -209,11 +209,11 @@ from the first cut's CI run and from hand estimates.
    * - 19
      - Start-up stopped at ss and fs while the macro's supply ramped under a powered host.
      - medium
-     - The third attempt drove the pins from PWL sources that ramp with the macro's supply, as a
-       host on the same supply would. The ramp then passed at tt, ss and fs, but the runs stopped
-       after later clock edges at full supply, so the testbench keeps the host and the row stays
-       pending with its three attempts. With the extracted columns fs runs to its end and shows
-       a write on the ignored edge m+1 landing (the note on start-up at fs).
+     - The testbench keeps the host and runs at trtol 7 with TMAX 100 ps, which carried it
+       through the ramp at every corner after three other attempts (PWL pins ramping with the
+       macro's supply, a shunt, the host's supply ramping too) stopped at ss or ff. The write on
+       the ignored edge m+1 that landed at fs is ignored since READY reaches the CE latch
+       through a hold delay (the notes on start-up convergence and on start-up at fs).
      - ``startup`` row at the five corners; the start-up note.
    * - 20
      - A shared diffusion given wholly to one device leaves the other with no junction area,

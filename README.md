@@ -31,49 +31,55 @@ devices at each corner.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit
-9d056f3), unless the row says otherwise. The macro testbenches simulate sixteen columns
-extracted from the drawn layout (Magic, capacitance only). The rest of the macro (input latches,
-decoder, timing, footer, header, and the sequencer in kit cells) is simulated from its schematic,
-with estimates only for the wires outside the columns. The worst corner is named, and the range
-covers every corner the row is run at. Rows not met or not built are in `signoff/pending`.
+eaf4446, with an empty HOME), unless the row says otherwise; the commits after it change only
+this README. The macro testbenches simulate sixteen columns extracted from the drawn layout
+(Magic, capacitance only). The rest of the macro (input latches, decoder, timing, footer,
+header, and the sequencer in kit cells) is simulated from its schematic, with estimates only for
+the wires outside the columns. The worst corner is named, and the range covers every corner the
+row is run at. Rows not met or not built are in `signoff/pending`.
 
 | Row | Limit | Worst | Range over the runs | Netlist | Status |
 |---|---|---|---|---|---|
 | function_typical (errors) | 0 | 0 at tt | one run, access 1.346 ns | extracted columns | met |
-| retention (errors) | 0 | 0 in every read | 0 wrong words at all five corners; ss refused because VGND had not settled in 4 ms | extracted columns | open at ss in this run; sleeps are 6 ms since |
-| startup (errors) | 0 | 8 wrong bits at fs | 0 at tt and sf; ss and ff stop in the solver | extracted columns | open: at fs the write on the ignored edge m+1 lands |
-| retention_current, tt 1.2 V 85 C | 200 nA | 74.4 nA | one run | extracted columns | met |
-| retention_current_stretch | 80 nA | 74.4 nA | one run | extracted columns | met |
+| retention (errors) | 0 | 0 | 0 wrong words in 32 reads at each of the five corners; VGND settled at 221 to 298 mV before each wake | extracted columns | met |
+| startup (errors) | 0 | 0 | 0 wrong words in 4 reads at each of the five corners; the write on the ignored edge m+1 is ignored | extracted columns | met |
+| retention_current, tt 1.2 V 85 C | 200 nA | 74.5 nA | one run | extracted columns | met |
+| retention_current_stretch | 80 nA | 74.5 nA | one run | extracted columns | met |
 | retention_current_fast, ff 1.32 V 85 C | reported | 525 nA | one run | extracted columns | reported |
-| wake | 50 ns | 42.43 ns at ss | 41.02 to 42.43 ns; no figure at fs | extracted columns | open: at fs the access on the ignored edge m+1 is served |
-| access | 5 ns | 2.261 ns at ss | 0.937 to 2.261 ns, every write and read correct | extracted columns | met |
+| wake | 50 ns | 42.46 ns at ss | 41.04 to 42.46 ns | extracted columns | met |
+| access | 5 ns | 2.259 ns at ss | 0.937 to 2.259 ns, every write and read correct | extracted columns | met |
 | read_snm | 140 mV | 195.5 mV at fs | 195.5 to 268.3 mV | schematic cell | met |
-| hold_margin, ss 40 samples | 60 mV | 313.5 mV (sample 37) | 313.5 to 365.7 mV in 35 samples; 5 samples stopped in the solver | extracted columns | open: 5 samples give no figure |
-| read_mismatch, ss 40 samples (errors) | 0 | 0 | 0 in every sample; split at SAE 231 to 424 mV | slice with extracted column 0 | met |
+| hold_margin, ss 40 samples | 60 mV | 313.5 mV (sample 37) | 313.5 to 365.7 mV in all 40 samples | extracted columns | met |
+| read_mismatch, ss 40 samples (errors) | 0 | 0 | 0 in every sample; split at SAE 246 to 484 mV | slice with extracted column 0 | met |
 | read_energy, tt | 3 pJ | 2.176 pJ | one run | extracted columns | met |
 | read_energy_stretch, tt | 1.5 pJ | 2.176 pJ | one run | extracted columns | missed (stretch) |
 | bitline_capacitance (column configuration) | 20% | 3.40% at ff | 2.97 to 3.40% | extracted column | met |
 | model_access | 15% | none | | | open: the model is not built |
 | sequencer_bench, _reset, _route, _slack_slow, _slack_fast | | none | | | open: the model bench and the sequencer's flow are not built |
 
-That run ended SIGNOFF FAIL, on three rows that were not yet on the pending list: retention
-and wake at ss (VGND not settled after 4 ms) and five hold samples that stopped in the solver.
-The sleeps have been 6 ms long since, and the hold row and the wake row at fs are on the pending
-list with the notes that explain them. The final commit has not been through a whole CI run in
-this session.
+That run ended SIGNOFF PASS for the column's configuration and SIGNOFF OPEN for the macro's, with
+only the rows of the model, the sequencer's bench and flow, the two later faults, the
+replica-bitline read and the datasheet open (`signoff/pending`).
+
+Two changes since the CI run of commit 9d056f3 (which ended SIGNOFF FAIL) made the start-up,
+wake and hold rows run at every corner and sample:
+
+- READY reaches the CE latch through two long-channel inverters that hold it back 0.8 to 2 ns,
+  so at fs the access on the ignored edge m+1 is no longer served (the note on start-up at fs).
+- Each testbench sets ngspice's truncation tolerance for what it measures: start-up runs at
+  trtol 7 with TMAX 100 ps, which carries it through the supply ramp at every corner;
+  retention and sleep at trtol 3; hold at trtol 1, where five samples had stopped at its
+  default of 7; access, energy, read_mc and function keep the trtol 1 that the host's XSPICE
+  program sets (the note on the host's truncation tolerance). At tt the looser tolerance moved
+  the access time by 1.4%.
 
 Read energy rose from 1.37 pJ on the schematic column to 2.18 pJ on the extracted columns. The
 latch enables LE, LEB, OLE and OLEB each carry about 100 fF of extracted line across the sixteen
 columns, half of it coupling to the complementary line, and every bitline 11 fF of wire (the note
 on extracted column loads).
 
-The wake figure at ss (42.43 ns) comes from a rerun of the sleep testbench with 6 ms sleeps
-(`signoff sim signoff/haspr.toml sleep --corner ss_1p08V_m20C,sf_1p08V_m20C`), because in the
-CI run its VGND had not settled after 4 ms and the check refused the run (the note on VGND
-settling). The sleeps are 6 ms long from commit 22ebe2a on.
-
 The sleep testbench splits the retention current at tt, 1.2 V and 85 C by block: array 37.1 nA,
-header and its driver 18.8 nA, clamp buffer 0.3 nA, sequencer 18.1 nA, input pins 0.15 nA. VGND
+header and its driver 18.9 nA, clamp buffer 0.3 nA, sequencer 18.1 nA, input pins 0.15 nA. VGND
 settles at 221 to 298 mV over the corners before every wake. While sixteen columns read, VDDP
 droops at most 48 mV behind the header and VGND bounces at most 14 mV (access testbench, ff).
 The access testbench prints the bitline split at SAE for column 0: 217 mV at sf, the corner where
@@ -105,7 +111,9 @@ amplifier's offset plus its mean (the sense-delay note).
 | m+1 | periphery powered, latches settle; an access is ignored | rises | on | off |
 | m+2 | first access served | high | on | off |
 
-Wake is therefore two clock periods plus one access.
+Wake is therefore two clock periods plus one access. READY gates CE ahead of the input latches
+through a hold delay of 0.8 to 2 ns, so a change of READY acts from the edge after the one that
+launched it.
 
 ## Drawn column
 
@@ -171,36 +179,29 @@ corners (recorded in `doc/crossings.md`).
 
 ## CPU time
 
-The figures are the time of each ngspice run in the CI run of 2026-12-25, read from the times of
-the files in its run folder. Eight runs shared the eight cores, so each run's time is its CPU
-time on one loaded core. A macro cycle then costs about 53 s. Alone on the machine the access
-deck costs 32 s a cycle, with the schematic column and with the extracted one alike (its first
-90 ns at tt: 145 s and 147 s by ngspice's `rusage`), so the extraction adds no cost and the load
-adds about two thirds. Every macro testbench keeps the host of kit flip-flops. PWL-driven pins
-cost 17 to 20 s a cycle at tt against 28 s with the host (energy testbench, two runs in
-parallel), but those testbenches stopped in the solver after clock edges and were not kept (the
-note on PWL-driven testbenches).
+The figures are the time of each ngspice run in the CI run of 2026-12-25 on commit eaf4446,
+read from the times of the files in its run folder. Eight runs shared the eight cores, so each
+run's time is its CPU time on one loaded core; the last run of an earlier CI run (energy, alone)
+shared the machine with this one's build and tests for its first 4 minutes. Every macro
+testbench keeps the host of kit flip-flops, whose XSPICE program makes ngspice lower the
+truncation tolerance to 1; each testbench now sets the tolerance it needs (the note on the
+host's truncation tolerance). PWL-driven pins were not kept (the note on PWL-driven testbenches).
 
-| Testbench | Runs in CI | Content a run | Minutes a run, measured | Run-minutes |
-|---|---|---|---|---|
-| `retention` | 5 | 88.5 cycles and two 4 ms sleeps | 85 to 91 | 441 |
-| `sleep` | 6 | 13.5 cycles and one 4 ms sleep | 14.0 to 16.5 | 91 |
-| `access` | 5 | 15.5 cycles, writes and reads | 11.8 to 16.0 | 71 |
-| `read_mc` | 40 | 8.5 cycles on the one-column slice | 1.5 to 1.6 | 64 |
-| `startup` | 5 | 19.5 cycles from the supply ramp | 13.3 (tt); 1.7 to 3.7 where the solver stopped | 44 |
-| `function` | 1 | 40.5 cycles | 35.6 | 36 |
-| `hold` | 40 | one settled array, then a DC sweep | 0.4 to 0.8 | 27 |
-| `energy` | 1 | 17.5 cycles, alone at the end of the run | 10.9 | 11 |
-| `snm` | 5 | DC sweep of one cell | under 0.1 | 0.1 |
-| column configuration | 1 | DRC, LVS, extraction, `bitline` at five corners | 0.8 in all | 0.8 |
+| Testbench | Runs in CI | Content a run | trtol | Minutes a run, measured | Run-minutes |
+|---|---|---|---|---|---|
+| `retention` | 5 | 77 clock edges and two 6 ms sleeps | 3 | 54.1 to 55.9 | 274 |
+| `sleep` | 6 | 12 clock edges and one 6 ms sleep | 3 | 10.9 to 11.9 | 68 |
+| `access` | 5 | 14 clock edges, writes and reads | 1 | 11.1 to 12.6 | 59 |
+| `read_mc` | 40 | 8.5 cycles on the one-column slice | 1 | 1.6 to 2.1 | 70 |
+| `startup` | 5 | 18 clock edges from the supply ramp | 7, TMAX 100 ps | 11.1 to 11.5 | 57 |
+| `function` | 1 | 40 clock edges | 1 | 34.6 | 35 |
+| `hold` | 40 | one settled array, then a DC sweep | 1 | 0.7 to 1.1 | 34 |
+| `energy` | 1 | 16 clock edges, alone at the end of the run | 1 | 11.1 | 11 |
+| `snm` | 5 | DC sweep of one cell | DC | under 0.1 | 0.1 |
+| column configuration | 1 | DRC, LVS, extraction, `bitline` at five corners | default | under 1 in all | 1 |
 
-That comes to about 784 run-minutes, 98 minutes over eight cores, and the five
-retention runs alone take 85 to 91 minutes each. The whole `.ci/run` on a clean clone took
-109 (6,531 s) minutes of wall time (build and tests 3 minutes); two to three of our own simulations
-shared the machine for 30 of those minutes. Both the aim of 30 minutes and the target of 45
-are missed, and every macro testbench run except read_mc, hold and snm exceeds the 20-minute
-limit for one run.
-
-After that run the sleeps grew to 6 ms (VGND at ss had not settled) and the retention pattern
-took the distinct one-hot words in, which removes 10 of its cycles; by the cost of a cycle and
-of a sleep above, a retention run then takes about 80 minutes.
+That comes to about 608 run-minutes, 76 minutes over eight cores, and the five retention
+runs take 54 to 56 minutes each. The whole `.ci/run` on a clean clone took 87 minutes (5,201 s) of wall time
+(build and tests included), against 109 minutes for the CI run of commit 9d056f3 with
+every testbench at trtol 1. Both the aim of 30 minutes and the target of 45 are missed, and the
+retention and function runs exceed the 20-minute limit for one run.
