@@ -27,12 +27,9 @@ xcore clk rst_n sleep ce we addr0 addr1 addr2 addr3
 * uic starts from the preload and the supply, because a DC solution of the whole macro costs
 * more than the run itself.
 .tran 10u 6.00027m uic
-* The host program's d_source makes ngspice lower trtol from its default 7 to 1 for the whole
-* deck. This testbench checks data, sleep currents and a wake time of about 42 ns, so it runs at
-* trtol 3 (xtrtol), in 0.67 of the time of trtol 1 on the retention deck at ss. At 7 the
-* retention testbench stopped 2.8 ns after a clock edge at ss, and no TMAX may bound the step
-* across a sleep. access, energy and read_mc, which time sub-nanosecond edges, keep trtol 1 (the
-* note on the host's truncation tolerance).
+* trtol 3 in place of the 1 that the host's d_source sets: this testbench checks data, sleep
+* currents and the wake time, at 7 it stopped after a clock edge, and no TMAX may bound the step
+* across a sleep (the note on the host's truncation tolerance).
 .control
 set xtrtol=3
 run

@@ -18,11 +18,9 @@ xmacro clk rst_n sleep ce we addr0 addr1 addr2 addr3
 + ready vddm 0 haspr_macro
 
 .tran 1n 390n 0 100p
-* The host program's d_source makes ngspice lower trtol from its default 7 to 1 for the whole
-* deck. This testbench checks data and a wake time of about 42 ns, so it runs at the default 7
-* (xtrtol) with TMAX 100 ps: at trtol 7 alone it stopped during the supply ramp. On the retention deck
-* at ss the pair took 0.71 of the time of trtol 1. access, energy and read_mc, which time
-* sub-nanosecond edges, keep trtol 1 (the note on the host's truncation tolerance).
+* trtol 7 in place of the 1 that the host's d_source sets, with TMAX 100 ps: this testbench
+* checks data and the wake time, and only the bounded step carried it through the supply ramp
+* at every corner (the notes on the host's truncation tolerance and on start-up convergence).
 .control
 set xtrtol=7
 run

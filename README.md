@@ -32,7 +32,7 @@ devices at each corner.
 
 Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit
 eaf4446, with an empty HOME), unless the row says otherwise; the commits after it change only
-this README. The macro testbenches simulate sixteen columns extracted from the drawn layout
+comments and documentation. The macro testbenches simulate sixteen columns extracted from the drawn layout
 (Magic, capacitance only). The rest of the macro (input latches, decoder, timing, footer,
 header, and the sequencer in kit cells) is simulated from its schematic, with estimates only for
 the wires outside the columns. The worst corner is named, and the range covers every corner the

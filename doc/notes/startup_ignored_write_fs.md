@@ -47,5 +47,6 @@ the 10 ns low phase.
 Run after the fix: `signoff sim signoff/haspr.toml sleep --corner fs_1p08V_85C` (extracted
 columns) reads 0 wrong words with no untimed bit, DOUT clamped through m+1, wake 41.88 ns,
 access 1.74 ns, 79.8 nA in sleep. The start-up testbench at fs then stopped in the solver
-during the supply ramp (the note on start-up convergence). The other corners rerun in the CI
-run that the README cites.
+during the supply ramp (the note on start-up convergence). In the CI run of commit eaf4446
+(extracted columns) start-up read 0 wrong words at all five corners, and the sleep testbench
+kept DOUT clamped through m+1 at every corner, wake 41.04 to 42.46 ns.
