@@ -1,0 +1,208 @@
+# Haspr 256-bit SRAM macro
+
+Haspr is a single-port 6T SRAM hard macro of sixteen words of sixteen bits on IHP SG13G2, for
+1.08 to 1.32 V and -20 to 85 C. It is built for a duty-cycled receiver that must keep its state
+through long sleeps. In sleep the periphery is switched off behind a PMOS header, the array holds
+its data on a source-biased ground (VGND, about 0.2 to 0.3 V), and the wordlines and DOUT are
+clamped low. The first read is served two clock edges after SLEEP is released.
+
+Every access starts on the rising edge of CLK. A self-timed pulse opens the wordline, a latch
+sense amplifier behind PMOS isolation devices fires from a fixed delay chain, and DOUT holds the
+last word read until the next read. A power-mode sequencer of kit standard cells, on the
+always-on supply, drives the header, the footer's sleep switch and the clamps, and gates CE with
+READY.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Rising edge starts every access, 50 MHz. It may stop low in sleep. |
+| RST_N | input | Asynchronous reset of the sequencer, active low |
+| SLEEP | input | Sleep request, sampled on the rising edge |
+| CE | input | Access enable, sampled on the rising edge |
+| WE | input | Write when high, read when low |
+| ADDR[3:0] | input | Word address |
+| DIN[15:0] | input | Write data |
+| DOUT[15:0] | output | Read data, held until the next read, low in sleep and in the cycle after release |
+| READY | output | High while accesses are served |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Sleep and wake
+
+SLEEP is sampled on every rising edge. Entry takes two edges and completes whatever SLEEP does
+after the first, and release takes two more before an access is served.
+
+| Edge | Event | READY | Switches | Clamps |
+|---|---|---|---|---|
+| n | SLEEP sampled high; an access at n is served | falls | on | off |
+| n+1 | entry completes whatever SLEEP is; CLK may stop low | low | off | on |
+| m | first low sample of SLEEP after n+1 (release); an access is ignored | low | on | on |
+| m+1 | periphery powered, latches settle; an access is ignored | rises | on | off |
+| m+2 | first access served | high | on | off |
+
+Wake is therefore two clock periods plus one access. READY gates CE ahead of the input latches
+through a hold delay of 0.8 to 2 ns, so a change of READY acts from the edge after the one that
+launched it. A reset puts the sequencer in the state it holds at m, and the first access is then
+served on the second edge after RST_N is released.
+
+![Sleep entry and release](timing.png)
+
+The diagram is drawn from a simulation of the sequencer's RTL (`rtl/haspr_seq.sv`) in Icarus
+by `scripts/timing_tb.sv`, with SLEEP high over edge n and the clock stopped low for a while
+after n+1. READY, WL_BLOCK, SLEEP_ACT and CLAMP are the RTL's outputs as recorded. CE is held
+high on every edge, and the testbench marks an access served when READY was high ahead of the
+edge. DOUT follows the testbench's model of the output latch, which takes the word 1.35 ns after
+a served read (the access time at tt) and is forced low while CLAMP is high. The time axis is
+not to scale across the stopped clock.
+
+## Results
+
+Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit
+eaf4446), unless the row says otherwise. The macro testbenches simulate sixteen columns
+extracted from the drawn layout (Magic, capacitance only) and the rest of the macro from its
+schematic, with estimates only for the wires outside the columns. The column says for each
+figure which netlist it comes from. The worst corner is named, and the range covers every corner
+the row is run at: tt 1.20 V 25 C, ss 1.08 V -20 C, ff 1.32 V 85 C, sf 1.08 V -20 C and fs
+1.08 V 85 C.
+
+| Row | Limit | Worst | Range over the runs | Source | Status |
+|---|---|---|---|---|---|
+| function_typical (errors) | 0 | 0 at tt | one run, access 1.346 ns | extracted columns | met |
+| retention (errors) | 0 | 0 | 0 wrong words in 32 reads at each corner; VGND 221 to 298 mV before each wake | extracted columns | met |
+| startup (errors) | 0 | 0 | 0 wrong words in 4 reads at each corner | extracted columns | met |
+| retention_current, tt 1.2 V 85 C | 200 nA | 74.5 nA | one run | extracted columns | met |
+| retention_current_stretch | 80 nA | 74.5 nA | one run | extracted columns | met |
+| retention_current_fast, ff 1.32 V 85 C | reported | 525 nA | one run | extracted columns | reported |
+| wake | 50 ns | 42.46 ns at ss | 41.04 to 42.46 ns | extracted columns | met |
+| access | 5 ns | 2.259 ns at ss | 0.937 to 2.259 ns | extracted columns | met |
+| read_snm | 140 mV | 195.5 mV at fs | 195.5 to 268.3 mV | schematic cell | met |
+| hold_margin, ss, 40 samples | 60 mV | 313.5 mV | 313.5 to 365.7 mV | extracted columns | met |
+| read_mismatch, ss, 40 samples (errors) | 0 | 0 | split at SAE 246 to 484 mV | slice with extracted column 0 | met |
+| read_energy, tt | 3 pJ | 2.176 pJ | one run | extracted columns | met |
+| read_energy_stretch, tt | 1.5 pJ | 2.176 pJ | one run | extracted columns | missed (stretch) |
+| bitline_capacitance | 20% | 3.40% at ff | 2.97 to 3.40% | module against extracted column | met |
+| model_access | 15% | | | model | open |
+
+The mismatch rows draw forty samples with a fixed seed at ss, 1.08 V and -20 C. The hold margin
+is that of a cell opened on the VGND of the whole array settled in sleep, and the read rows fire
+SAE from the fixed sense delay.
+
+> **Model figures, to be filled in from the model's bench.** Access time of the real-number
+> model against the transistors (model_access, limit 15%) at each corner:
+>
+> | Corner | Transistors (ns) | Model (ns) | Error |
+> |---|---|---|---|
+> | tt_1p20V_25C | | | |
+> | ss_1p08V_m20C | | | |
+> | ff_1p32V_85C | | | |
+> | sf_1p08V_m20C | | | |
+> | fs_1p08V_85C | | | |
+
+Two more operating figures come from the same run. While sixteen columns read, VDDP droops at
+most 48 mV behind the header and VGND bounces at most 14 mV (access testbench, ff). The access
+testbench also prints the bitline split at SAE for column 0, which is smallest at sf (217 mV),
+the corner where the sense chain is fastest against the cell. Six sigma of the sense amplifier's
+offset plus its mean is about 115 mV.
+
+Two crossings outside the five corners were run once, outside CI, with the same sense chain: slow
+devices at 1.08 V and 85 C gave 2.223 ns and 238.8 mV of read SNM, and fast devices at 1.32 V
+and -20 C gave 0.882 ns and 265.5 mV. Neither is worse than the corners.
+
+## Retention current by block
+
+The sleep testbench splits the supply current at tt, 1.2 V and 85 C, with the clock stopped, by
+block (extracted columns, CI run of eaf4446):
+
+| Block | Current (nA) |
+|---|---|
+| array on VGND | 37.1 |
+| header and its driver | 18.9 |
+| sequencer | 18.1 |
+| clamp buffer | 0.3 |
+| input pins | 0.15 |
+| whole macro | 74.5 |
+
+The array and the sequencer's kit cells are the larger parts. At ff, 1.32 V and 85 C the whole
+macro draws 525 nA.
+
+## Curves
+
+![Read butterfly at the five corners, schematic cell](butterfly.png)
+
+The read butterfly of the schematic cell, with the wordline and both bitlines at VDD, from
+`signoff sim signoff/haspr.toml snm` at each corner (run folders `build/signoff/sheet_snm_*`).
+The margins are those of the CI run: 195.5 mV at fs is the lowest and 268.3 mV at sf the highest.
+
+![Bitline capacitance against bias](bitline_capacitance.png)
+
+The bitline of the drawn column, with the sense node behind the conducting isolation device,
+evaluated over bias by the depletion-law module. Each corner uses its own fits of the kit's
+devices and the junction areas and perimeters of the extracted netlist, and the wire of the
+extraction is added at its fixed value. The circles are the same bitline measured in ngspice on
+the extracted column at the precharge level, where the module reads 3.0 to 3.4% low. The data
+come from `signoff sim signoff/haspr_column.toml bitline` at each corner (run folders
+`build/signoff/sheet_bitline_*`), which repeat the CI run's figures:
+
+| Corner | Junctions (fF) | Wire (fF) | Sense side (fF) | Module (fF) | Measured (fF) | Error |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 4.88 | 10.75 | 2.63 | 18.27 | 18.88 | -3.2% |
+| ss_1p08V_m20C | 5.04 | 10.75 | 2.66 | 18.46 | 19.02 | -3.0% |
+| ff_1p32V_85C | 4.74 | 10.75 | 2.61 | 18.10 | 18.74 | -3.4% |
+| sf_1p08V_m20C | 4.97 | 10.75 | 2.63 | 18.35 | 18.94 | -3.1% |
+| fs_1p08V_85C | 4.95 | 10.75 | 2.66 | 18.35 | 18.94 | -3.1% |
+
+The capacitance falls by less than 4% from 0 V to VDD, because the wire is more than half of it.
+The module leaves out the gates on the bitline and the sense node (four of them).
+
+> **Model sweeps, to be added with the model.** Access time against VDD (1.08 to 1.32 V) and
+> against temperature (-20 to 85 C) at the five corners, and retention current against
+> temperature, from the model: `doc/access_sweep.png` and `doc/retention_sweep.png`, written by
+> `make sweep-plots` from the model's sweep files.
+
+## Drawn column
+
+One column (sixteen cells, precharge and isolation, sense amplifier, write driver, DIN latch,
+output latch and driver) is drawn by `layout/haspr_column.tcl` in Magic and placed sixteen times
+in the macro testbenches. The cell is 4.50 by 1.46 um and is mirrored along the bitline, so
+neighbouring rows share their bitline, VDD and VGND contacts.
+
+![The drawn column, turned sideways: cells on the left, periphery on the right](haspr_column.png)
+
+| Figure | Value |
+|---|---|
+| pitch | 4.50 um |
+| height | 47.62 um |
+| area at the pitch | 214.3 um2 |
+| bounding box | 4.79 by 47.62 um, 228.1 um2 |
+| sixteen columns at the pitch | 72.0 by 47.62 um, 3,429 um2 |
+
+The bounding box was read with KLayout from the GDS that `make layout` writes from the Magic
+script. It is 0.29 um wider than the pitch because the VSS vias on the column's edges are shared
+with the neighbour and reach 0.145 um past each side. The input latches, decoder, timing block,
+footer, header and sequencer are not drawn yet, so the macro's area is not known.
+
+The column passes the kit's KLayout deck with no error, LVS matches, and the extraction holds
+113 fF of wiring (CI run of eaf4446).
+
+> **Sequencer flow figures, to be filled in from the kit's stock flow.** Routing and design-rule
+> violations (sequencer_route, limit 0), worst setup or hold slack at the slow and fast corners
+> with a 5% derate (sequencer_slack_slow and sequencer_slack_fast, limit 0 ns), and the
+> sequencer's area.
+
+## Known limits
+
+- Read energy is 2.18 pJ at tt, which meets the 3 pJ limit and misses the 1.5 pJ stretch goal.
+  It rose from 1.37 pJ on the schematic column because each latch enable (LE, LEB, OLE, OLEB)
+  carries about 100 fF of extracted line across the sixteen columns, half of it coupling to its
+  complement, and every bitline 11 fF of wire.
+- SAE fires from a fixed chain of eight minimum inverters, not from the bitlines. The split it
+  leaves at sf on the extracted column (217 mV) is about twice the 115 mV that the sense
+  amplifier's offset asks, and the mismatch run at ss read every sample, but the margin is not
+  tracked against the cell.
+- A replica-bitline self-timed read is later work.
+- The CI run takes 87 minutes on eight cores, against an aim of 30 and a target of 45 minutes.
+  The five retention runs take 54 to 56 minutes each and the function run 35, beyond the limit
+  of 20 minutes for one run.
+- The model, the sequencer's bench and its flow through the kit's stock flow are not built, so
+  the rows model_access, sequencer_bench, sequencer_reset, sequencer_route and the two slack
+  rows are open.
