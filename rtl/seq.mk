@@ -4,7 +4,7 @@ SEQ_BUILD := build/seq
 SEQ_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ_OSDI  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: seq seq-sim seq-spice
+.PHONY: seq seq-sim seq-spice seq-bench seq-reset
 
 seq: $(SEQ_BUILD)/haspr_seq.v $(SEQ_BUILD)/haspr_seq.spice \
      $(SEQ_BUILD)/seq_rtl.vvp $(SEQ_BUILD)/seq_gate.vvp $(SEQ_BUILD)/.spiceinit
@@ -36,6 +36,34 @@ seq-sim: $(SEQ_BUILD)/seq_rtl.vvp $(SEQ_BUILD)/seq_gate.vvp
 	vvp -n $(SEQ_BUILD)/seq_rtl.vvp > $(SEQ_BUILD)/seq_rtl.log || { tail -n 20 $(SEQ_BUILD)/seq_rtl.log; exit 1; }
 	vvp -n $(SEQ_BUILD)/seq_gate.vvp > $(SEQ_BUILD)/seq_gate.log || { tail -n 20 $(SEQ_BUILD)/seq_gate.log; exit 1; }
 	grep -H -E '^(checks|unknown_outputs|failures) =' $(SEQ_BUILD)/seq_rtl.log $(SEQ_BUILD)/seq_gate.log
+
+# COMMAND BENCHES
+# Both print their figures and fail only when a simulation cannot be built or
+# run, which shows as a log without its summary. The images are always rebuilt,
+# so a patched copy of the RTL is never judged on an old image.
+SEQ_MODEL := tests/seq_bench.sv model/haspr_model.sv rtl/haspr_seq.sv
+
+seq-bench:
+	mkdir -p $(SEQ_BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -o $(SEQ_BUILD)/seq_bench.vvp $(SEQ_MODEL)
+	vvp -n $(SEQ_BUILD)/seq_bench.vvp > $(SEQ_BUILD)/seq_bench.log 2>&1; \
+	  grep -q '^failures = ' $(SEQ_BUILD)/seq_bench.log || { tail -n 20 $(SEQ_BUILD)/seq_bench.log; exit 1; }
+	grep -E '^(checks|failures) = ' $(SEQ_BUILD)/seq_bench.log
+
+# seq_tb stops with an error on any failure, after its summary.
+seq-reset: $(SEQ_BUILD)/haspr_seq.v $(SEQ_BUILD)/sg13g2_stdcell_icarus.v
+	iverilog -g2012 -Wall -Wno-timescale -o $(SEQ_BUILD)/seq_reset_rtl.vvp tests/seq_tb.sv rtl/haspr_seq.sv
+	iverilog -g2012 -Wno-timescale -o $(SEQ_BUILD)/seq_reset_gate.vvp tests/seq_tb.sv \
+	  $(SEQ_BUILD)/haspr_seq.v $(SEQ_BUILD)/sg13g2_stdcell_icarus.v $(SEQ_CELLS)/verilog/sg13g2_udp.v
+	for netlist in rtl gate; do \
+	  vvp -n $(SEQ_BUILD)/seq_reset_$$netlist.vvp > $(SEQ_BUILD)/seq_reset_$$netlist.log 2>&1; \
+	  grep -q '^unknown_outputs = ' $(SEQ_BUILD)/seq_reset_$$netlist.log \
+	    || { tail -n 20 $(SEQ_BUILD)/seq_reset_$$netlist.log; exit 1; }; \
+	done
+	awk '/^unknown_outputs = / { count[FILENAME ~ /gate/ ? "gate" : "rtl"] = $$3 } \
+	  END { print "unknown_outputs_rtl = " count["rtl"]; print "unknown_outputs_gate = " count["gate"]; \
+	        print "unknown_outputs = " count["rtl"] + count["gate"] }' \
+	  $(SEQ_BUILD)/seq_reset_rtl.log $(SEQ_BUILD)/seq_reset_gate.log
 
 # NGSPICE
 $(SEQ_BUILD)/.spiceinit:
