@@ -9,7 +9,7 @@ CORNERS := tt_1p20V_25C:tt:25:1.20 ss_1p08V_m20C:ss:-20:1.08 ff_1p32V_85C:ff:85:
            sf_1p08V_m20C:sf:-20:1.08 fs_1p08V_85C:fs:85:1.08
 
 .PHONY: all deps netlists layout extract png vectors depletion rules test function crossings clean
-all: deps netlists layout seq vectors depletion
+all: deps netlists layout seq seq-flow seq-final-spice vectors depletion
 
 deps:
 	python3 -m pip install -q -r requirements.txt
@@ -64,17 +64,20 @@ rules: build/layout/haspr_column.gds
 	python3 scripts/rules.py $< haspr_column
 
 include rtl/seq.mk
+include flow/flow.mk
+include doc/plots.mk
+include model/model.mk
 
 test: deps netlists seq extract
 	python3 -m pytest -q tests
 
 # The typical-corner function testbench, the main job.
-function: deps netlists seq layout
+function: deps netlists seq seq-final-spice layout
 	signoff sim signoff/haspr.toml function --corner tt_1p20V_25C
 
 # CROSSINGS OUTSIDE CI
 # Slow devices hot and fast devices cold, which the five corners leave out. Run once and recorded.
-crossings: deps netlists seq layout vectors
+crossings: deps netlists seq seq-final-spice layout vectors
 	signoff sim signoff/haspr.toml access snm --corner ss_1p08V_m20C --at temp=85 --out build/crossings/ss_hot -j 2
 	signoff sim signoff/haspr.toml access snm --corner ff_1p32V_85C --at temp=-20 --out build/crossings/ff_cold -j 2
 

@@ -173,24 +173,34 @@ from the first cut's CI run and from hand estimates.
    * - 14
      - The model would add the wordline path to the sense chain and take the split time twice.
      - high
-     - Not built yet: the model comes next. Its access is clock-to-pulse plus pulse-to-SAE plus
-       resolve plus output.
-     - ``signoff/pending`` (``haspr:spec:model_access``).
+     - The model's access is clock-to-pulse plus pulse-to-SAE plus resolve plus output, and the
+       bitline develops for pulse-to-SAE less pulse-to-wordline (zero when the chain is the
+       shorter). The model bench takes every term at each corner from its own block runs: the
+       clock buffer, timing chain, decoder and wordline driver on sixteen extracted columns, the
+       cell's read current, the sense amplifier's offset (40 samples) and its resolve time at
+       the model's own split, the output stage, and the footer and array in sleep.
+     - ``model_access`` row at the five corners (model bench: MODEL_RUN); the model's tests
+       with a chain shorter than the wordline path (``tests/test_model.py``).
    * - 15
      - A bitline contact left out of one cell is redrawn by its mirrored neighbour, and a long
        sense-chain stage only widens the split, so neither planted fault would be caught.
      - medium
      - The layout fault leaves out the shared bitline contacts of one mirrored pair (rows 0
-       and 1). The model-moving circuit fault comes with the model. With the sense chain now of
-       minimum length, the slip of leaving it at the editor's default length changes nothing, so
-       another slip must be chosen then.
-     - The faults check of ``signoff/haspr_column.toml`` (LVS fails with the patch). The model
-       fault is on ``signoff/pending``.
+       and 1). The sense chain is of minimum length, so the slip of leaving it at the editor's
+       default length changes nothing, and the model-moving fault is another slip at the
+       editor's default: the wordline driver's PMOS left at 0.15 um on one finger. The wordline
+       then rises after SAE, the transistors read wrong words, and the model's read-fail flag
+       is raised because its wordline delay comes from the control run.
+     - The faults check of ``signoff/haspr_column.toml`` (LVS fails with the patch), and of
+       ``signoff/haspr.toml`` (``model_read`` fails with the patch: FAULT_RUN).
    * - 16
      - The sequencer's flow would run inside ``signoff run`` after the benches that need it.
      - high
-     - Not built yet: the flow comes with the model.
-     - ``signoff/pending`` (``haspr:spec:sequencer_route`` and the slack rows).
+     - The flow runs in the build (``make all`` makes ``seq-flow`` and ``seq-final-spice``), and
+       every macro testbench simulates the routed netlist. ``seq_flow`` only reads the flow's
+       reports and fails on a missing one.
+     - CI on a clean clone (CI_RUN); ``sequencer_route`` and the two slack rows;
+       ``tests/test_flowreport.py``.
    * - 17
      - The CPU budget understated retention, and the whole CI run could reach 60 to 75 minutes.
      - medium

@@ -259,6 +259,18 @@ def energy_program(reads=10):
     return program
 
 
+def model_program():
+    # The model bench's one transistor access: rows 0 and 1 hold complements, so every DOUT bit
+    # toggles on the second and third reads.
+    program = Program(preload=checkerboard_rows())
+    program.reset(edges=2)
+    program.read(1)
+    program.read(0)
+    program.read(1)
+    program.idle()
+    return program
+
+
 def startup_program():
     program = Program()
     program.reset(edges=6)
@@ -285,6 +297,7 @@ BENCHES = {
     "access": lambda args: access_program(),
     "sleep": lambda args: sleep_program(args.sleep),
     "energy": lambda args: energy_program(),
+    "model": lambda args: model_program(),
 }
 
 

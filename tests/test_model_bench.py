@@ -1,0 +1,176 @@
+import pytest
+
+from haspr import model_bench as bench
+
+VDD = 1.2
+
+
+def ramp_rows(points):
+    """Rows of time, SAE, SAT, SAB, DOUT from (time, sae, sat, sab, dout) tuples."""
+    return [list(point) for point in points]
+
+
+# CROSSINGS
+
+def test_crossing_interpolates_rising_edge():
+    rows = [[0.0, 0.0], [1.0, 0.0], [2.0, 1.2], [3.0, 1.2]]
+    assert bench.crossing(rows, 1, 0.6) == pytest.approx(1.5)
+    assert bench.crossing(rows, 1, 0.3, direction=1) == pytest.approx(1.25)
+
+
+def test_crossing_keeps_direction_and_start():
+    rows = [[0.0, 1.2], [1.0, 0.0], [2.0, 1.2], [3.0, 0.0]]
+    assert bench.crossing(rows, 1, 0.6, direction=1) == pytest.approx(1.5)
+    assert bench.crossing(rows, 1, 0.6, direction=-1) == pytest.approx(0.5)
+    assert bench.crossing(rows, 1, 0.6, after=1.0, direction=-1) == pytest.approx(2.5)
+    assert bench.crossing(rows, 1, 2.0) is None
+
+
+def sense_rows(sat_fall, sab_fall, dout_rise):
+    times = [index * 0.05 for index in range(61)]
+    rows = []
+    for time in times:
+        sae = VDD if time >= 1.0 else 0.0
+        sat = 0.0 if time >= sat_fall else VDD
+        sab = 0.0 if time >= sab_fall else VDD
+        dout = VDD if time >= dout_rise else 0.0
+        rows.append([time, sae, sat, sab, dout])
+    return rows
+
+
+def test_sense_timing_takes_the_falling_node_either_side():
+    sae, resolved, dout = bench.sense_timing(sense_rows(1.4, 9.0, 2.2), VDD)
+    assert sae == pytest.approx(0.975)
+    assert resolved == pytest.approx(1.375)
+    assert dout == pytest.approx(2.175)
+    _, resolved, _ = bench.sense_timing(sense_rows(9.0, 1.6, 2.2), VDD)
+    assert resolved == pytest.approx(1.575)
+
+
+def test_sense_timing_without_a_decision_fails():
+    with pytest.raises(bench.ModelBenchError):
+        bench.sense_timing(sense_rows(9.0, 9.0, 2.2), VDD)
+
+
+def test_sense_timing_dout_that_never_moves():
+    _, _, dout = bench.sense_timing(sense_rows(1.4, 9.0, 9.0), VDD)
+    assert dout is None
+
+
+# OFFSET
+
+def test_offset_statistics_known_answer():
+    mean, sigma = bench.offset_statistics([-10.0, 0.0, 10.0])
+    assert mean == pytest.approx(0.0)
+    assert sigma == pytest.approx(10.0)
+    mean, sigma = bench.offset_statistics([2.0, 4.0, 6.0, 8.0])
+    assert mean == pytest.approx(5.0)
+    assert sigma == pytest.approx(2.5819889)
+
+
+def test_offset_statistics_needs_samples():
+    with pytest.raises(bench.ModelBenchError):
+        bench.offset_statistics([3.0])
+
+
+def test_mismatch_header_swaps_sections_and_seed():
+    header = "\n".join([
+        "* tt_1p20V_25C",
+        ".lib /kit/cornerMOSlv.lib mos_tt",
+        ".lib /kit/cornerMOShv.lib mos_tt",
+        ".lib /kit/cornerRES.lib res_typ",
+        ".option seed=1 ",
+        ".temp 25",
+    ])
+    text = bench.mismatch_header(header, 7)
+    assert ".lib /kit/cornerMOSlv.lib mos_tt_mismatch" in text
+    assert ".lib /kit/cornerMOShv.lib mos_tt_mismatch" in text
+    assert ".lib /kit/cornerRES.lib res_typ\n" in text
+    assert ".option seed=7" in text and "seed=1" not in text
+
+
+def test_mismatch_header_without_mos_library_fails():
+    with pytest.raises(bench.ModelBenchError):
+        bench.mismatch_header("* nothing\n.temp 25\n", 1)
+
+
+# FIGURES AND FILES
+
+def test_figures_reads_named_values():
+    text = "noise\nt_clk = 1.12e-09\nT_SAE = 1.8e-09\nother = 3\n"
+    assert bench.figures(text, ("t_clk", "t_sae"), "run") == {"t_clk": 1.12e-09, "t_sae": 1.8e-09}
+
+
+def test_figures_missing_or_garbled_fails():
+    with pytest.raises(bench.ModelBenchError):
+        bench.figures("t_clk = 1e-9\n", ("t_clk", "t_sae"), "run")
+    with pytest.raises(bench.ModelBenchError):
+        bench.figures("t_clk = 1e-9x\nt_sae = 2e-9\n", ("t_clk", "t_sae"), "run")
+
+
+def test_parameter_file_needs_every_parameter():
+    values = {name: float(index) for index, name in enumerate(bench.PARAMETERS)}
+    text = bench.parameter_file(values)
+    assert text.count("\n") == len(bench.PARAMETERS)
+    assert ".T_PULSE_SAE_NS(2)" in text
+    del values["I_PINS_NA"]
+    with pytest.raises(bench.ModelBenchError):
+        bench.parameter_file(values)
+
+
+def test_read_table_checks_columns(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text("".join(f"{i}e-12 0.0 {i}e-12 1.2 {i}e-12 0.5\n" for i in range(12)))
+    rows = bench.read_table(good, 3)
+    assert rows[3] == [3e-12, 0.0, 1.2, 0.5]
+    bad = tmp_path / "bad.dat"
+    bad.write_text("".join(f"{i}e-12 0.0 {i}e-12 1.2\n" for i in range(12)))
+    with pytest.raises(bench.ModelBenchError):
+        bench.read_table(bad, 3)
+    with pytest.raises(OSError):
+        bench.read_table(tmp_path / "missing.dat", 3)
+
+
+def test_core_asleep_replaces_the_sequencer():
+    lines = bench.core_asleep()
+    assert lines[0].startswith(".subckt haspr_core_asleep ")
+    assert not any(line.split() and line.split()[-1] == "haspr_seq" for line in lines)
+    assert any(line.startswith("vsleep_act sleep_act VSS") for line in "\n".join(lines).splitlines())
+
+
+# CONTROL EDGES
+
+def control_rows(wordline_rise):
+    rows = []
+    for index in range(400):
+        time = 9.0e-9 + index * 10e-12
+        clock = VDD if time >= 10.055e-9 else 0.0
+        pulse = VDD if time >= 10.255e-9 else 0.0
+        sae = VDD if time >= 10.755e-9 else 0.0
+        wordline = VDD if wordline_rise is not None and time >= wordline_rise else 0.0
+        precharge = VDD if time >= 10.455e-9 else 0.0
+        rows.append([time, clock, pulse, sae, wordline, precharge])
+    return rows
+
+
+def test_control_edges_known_answer():
+    edges = bench.control_edges(control_rows(10.605e-9), VDD)
+    assert edges["t_clk"] == pytest.approx(10.055e-9)
+    assert edges["t_sae"] - edges["t_pulse"] == pytest.approx(0.5e-9)
+    assert edges["t_wordline"] - edges["t_pulse"] == pytest.approx(0.35e-9)
+    assert not edges["wordline_late"]
+
+
+def test_control_edges_wordline_that_never_rises():
+    rows = control_rows(None)
+    edges = bench.control_edges(rows, VDD)
+    assert edges["wordline_late"]
+    assert edges["t_wordline"] == rows[-1][0]
+
+
+def test_control_edges_without_sae_fails():
+    rows = control_rows(10.605e-9)
+    for row in rows:
+        row[3] = 0.0
+    with pytest.raises(bench.ModelBenchError):
+        bench.control_edges(rows, VDD)

@@ -160,7 +160,11 @@ Icarus, Magic, Netgen, KLayout and `signoff` come with the machine image):
 landing, after `signoff run signoff/haspr_column.toml` for the drawn column. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list. `make crossings` runs the access and butterfly testbenches at the two crossings outside the
-corners (recorded in `doc/crossings.md`).
+corners (recorded in `doc/crossings.md`). `make sweeps` runs the behavioural model's block runs
+over VDD and temperature at every corner (outside CI, tables in `doc/sweeps/`), and `make plots`
+draws the datasheet's curves. `make all` takes the sequencer through the kit's stock OpenROAD
+flow (`make seq-flow`), whose routed netlist every macro testbench then simulates. The datasheet
+is `doc/datasheet.md`.
 
 ## Layout of the repository
 
@@ -169,13 +173,15 @@ corners (recorded in `doc/crossings.md`).
 | `xschem/` | leaf cells: half-cell and bitcell, latch, precharge, write driver, sense amplifier, row decoder, timing, footer, header |
 | `spice/` | the column and the macro (hand-written), and the one-column slice of the `read_mc` testbench |
 | `layout/` | the Magic script that draws the column |
-| `rtl/` | the power-mode sequencer in SystemVerilog and its build |
-| `haspr/` | Python: the depletion-law module, the SPICE reader, the noise-margin, read and bitline-split checks |
+| `rtl/` | the power-mode sequencer in SystemVerilog, its benches' build and the reset test |
+| `model/` | the real-number behavioural model of the macro and its sweeps |
+| `flow/` | the sequencer's pass through the kit's stock OpenROAD flow |
+| `haspr/` | Python: the depletion-law module, the SPICE reader, the noise-margin, read and bitline-split checks, the model bench, the flow's report reader |
 | `benches/` | ngspice testbenches, the host harness and generated stimulus in `vectors/` |
-| `scripts/` | synthesis, the sequencer's netlist writer, the stimulus generators, our own layout rules, the layout plot |
+| `scripts/` | synthesis, the sequencer's netlist writers, the stimulus generators, our own layout rules, the plots and the sweep tables |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | Python tests, their inputs, and the planted faults (`tests/faults/`) |
-| `doc/` | design review table, design notes, the crossings and the column's layout plot |
+| `doc/` | the datasheet and its plots, design review table, design notes, the crossings and the model sweeps |
 
 ## CPU time
 
@@ -199,8 +205,15 @@ host's truncation tolerance). PWL-driven pins were not kept (the note on PWL-dri
 | `energy` | 1 | 16 clock edges, alone at the end of the run | 1 | 11.1 | 11 |
 | `snm` | 5 | DC sweep of one cell | DC | under 0.1 | 0.1 |
 | column configuration | 1 | DRC, LVS, extraction, `bitline` at five corners | default | under 1 in all | 1 |
+| `model` (command), budget | 5 | block runs (control path on sixteen extracted columns, cell, 40 offset samples, four sense runs, sleep, sequencer), the model in Icarus, one transistor access of 7 clock edges | 1 | 11 to 18 outside CI | 65 |
+| fault: wordline driver at the editor's default, budget | 5 | the model bench on the patched copy | 1 | 11 to 18 outside CI | 65 |
+| `seq_bench`, `seq_reset`, the logic fault, budget | 3 | Icarus | | under 1 | 2 |
+| sequencer flow in the build, budget | 1 | the kit's stock OpenROAD flow, two threads | | about 1 | 1 |
 
-That comes to about 608 run-minutes, 76 minutes over eight cores, and the five retention
+The rows marked as a budget are new since that run and carry the times of their runs outside CI
+(`signoff sim` on this machine, several runs sharing the cores). With them the sum is about 740
+run-minutes, 93 minutes over eight cores, and the whole `.ci/run` is expected to take 100 to 110
+minutes, inside the hard stop of 120 but far beyond the aim. Without the new rows it came to about 608 run-minutes, 76 minutes over eight cores, and the five retention
 runs take 54 to 56 minutes each. The whole `.ci/run` on a clean clone took 87 minutes (5,201 s) of wall time
 (build and tests included), against 109 minutes for the CI run of commit 9d056f3 with
 every testbench at trtol 1. Both the aim of 30 minutes and the target of 45 are missed, and the
