@@ -423,27 +423,15 @@ def sequencer_deck(header, cells, vdd):
 # TRANSISTOR ACCESS
 
 def access_deck(header, cells, vdd):
-    vectors = ROOT / "benches" / "vectors"
-    lines = preamble("* Model bench: one transistor access on the macro with the extracted columns", header, cells)
-    lines += [f".include {ROOT / 'spice' / 'haspr_macro.sp'}",
-              f".include {ROOT / 'benches' / 'host.sp'}",
-              f".include {ROOT / 'benches' / 'harness.sp'}",
-              f".include {vectors / 'model.ic'}",
-              f'.model host_program d_source(input_file="{vectors / "model.vec"}")',
-              f".include {vectors / 'model.clk'}",
-              ".option method=gear klu",
-              "vmacro vddm 0 {vdd}",
-              "xmacro clk rst_n sleep ce we addr0 addr1 addr2 addr3",
-              "+ " + " ".join(f"din{bit}" for bit in range(16)),
-              "+ " + " ".join(f"dout{bit}" for bit in range(16)),
-              "+ ready vddm 0 haspr_macro",
-              ".tran 1n 170n uic",
-              ".control",
-              "run",
-              "wrdata model_access.dat v(clk) " + " ".join(f"v(dout{bit})" for bit in range(16)) + " "
-              + " ".join(f"v(q{bit})" for bit in range(16)),
-                    ".endc",
-              ".end"]
+    """benches/model.sp, run from its own folder: the project's files by absolute path, and the
+    header and cells that signoff gives the command in place of the deck's own."""
+    body = (ROOT / "benches" / "model.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines = preamble(body[0], header, cells)
+    for line in body[1:]:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line)
+        if match and not Path(match.group(1)).is_absolute():
+            line = f".include {ROOT / match.group(1)}"
+        lines.append(line)
     return "\n".join(lines).replace("{vdd}", f"{vdd:g}") + "\n"
 
 

@@ -174,3 +174,12 @@ def test_control_edges_without_sae_fails():
         row[3] = 0.0
     with pytest.raises(bench.ModelBenchError):
         bench.control_edges(rows, VDD)
+
+
+def test_access_deck_takes_the_given_header_and_cells():
+    text = bench.access_deck("/run/header.spice", "/run/cells.spice", 1.08)
+    lines = text.splitlines()
+    assert lines[1] == ".include /run/header.spice" and lines[2] == ".include /run/cells.spice"
+    assert f".include {bench.ROOT / 'benches' / 'host.sp'}" in lines
+    assert "$ROOT" not in text and "{vdd}" not in text
+    assert "vmacro vddm 0 1.08" in lines
