@@ -383,6 +383,10 @@ def sleep_deck(header, cells, vdd):
               *[f"cdout{bit} dout{bit} 0 {DOUT_LOAD}" for bit in range(16)],
               *array_preload(vdd, "xcore.", ".nodeset"),
               *state_holders(vdd, "xcore."),
+              # The switched periphery held at 0: left to find its own level it took 7.5 minutes at
+              # ss and did not converge in 17 on a patched copy. The header's off current is then
+              # an upper bound.
+              "vvddp_collapsed xcore.vddp 0 0",
               ".control",
               "op",
               "let i_array_na = -i(varray) * 1e9",
