@@ -179,7 +179,7 @@ from the first cut's CI run and from hand estimates.
        clock buffer, timing chain, decoder and wordline driver on sixteen extracted columns, the
        cell's read current, the sense amplifier's offset (40 samples) and its resolve time at
        the model's own split, the output stage, and the footer and array in sleep.
-     - ``model_access`` row at the five corners (model bench: MODEL_RUN); the model's tests
+     - ``model_access`` row at the five corners (model bench in the CI run of de2c2cf: 4.46 to 5.90%); the model's tests
        with a chain shorter than the wordline path (``tests/test_model.py``).
    * - 15
      - A bitline contact left out of one cell is redrawn by its mirrored neighbour, and a long
@@ -192,14 +192,16 @@ from the first cut's CI run and from hand estimates.
        then rises after SAE, the transistors read wrong words, and the model's read-fail flag
        is raised because its wordline delay comes from the control run.
      - The faults check of ``signoff/haspr_column.toml`` (LVS fails with the patch), and of
-       ``signoff/haspr.toml`` (``model_read`` fails with the patch: FAULT_RUN).
+       ``signoff/haspr.toml`` (``model_read`` fails with the patch in the CI run of de2c2cf; by hand at tt and sf, 24 wrong bits and every read flagged by the model).
    * - 16
      - The sequencer's flow would run inside ``signoff run`` after the benches that need it.
      - high
      - The flow runs in the build (``make all`` makes ``seq-flow`` and ``seq-final-spice``), and
-       every macro testbench simulates the routed netlist. ``seq_flow`` only reads the flow's
-       reports and fails on a missing one.
-     - CI on a clean clone (CI_RUN); ``sequencer_route`` and the two slack rows;
+       ``seq_flow`` only reads the flow's reports and fails on a missing one. The routed netlist
+       ran in every macro testbench in the CI run of 6ab4c9f, where the sleep testbench passed at
+       every corner but retention and start-up stopped on the host's clock buffer, so the
+       testbenches keep the Yosys netlist for now (``signoff/pending``).
+     - CI on a clean clone (the run of de2c2cf); ``sequencer_route`` and the two slack rows;
        ``tests/test_flowreport.py``.
    * - 17
      - The CPU budget understated retention, and the whole CI run could reach 60 to 75 minutes.

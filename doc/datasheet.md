@@ -57,8 +57,9 @@ not to scale across the stopped clock.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit
-eaf4446), unless the row says otherwise. The macro testbenches simulate sixteen columns
+Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit
+de2c2cf), unless the row says otherwise. Its transistor testbenches simulate the same netlists as
+the CI run of eaf4446 and repeat its figures. The macro testbenches simulate sixteen columns
 extracted from the drawn layout (Magic, capacitance only) and the rest of the macro from its
 schematic, with estimates only for the wires outside the columns. The column says for each
 figure which netlist it comes from. The worst corner is named, and the range covers every corner
@@ -81,22 +82,16 @@ the row is run at: tt 1.20 V 25 C, ss 1.08 V -20 C, ff 1.32 V 85 C, sf 1.08 V -2
 | read_energy, tt | 3 pJ | 2.176 pJ | one run | extracted columns | met |
 | read_energy_stretch, tt | 1.5 pJ | 2.176 pJ | one run | extracted columns | missed (stretch) |
 | bitline_capacitance | 20% | 3.40% at ff | 2.97 to 3.40% | module against extracted column | met |
-| model_access | 15% | | | model | open |
+| model_access | 15% | 5.90% at fs | 4.46 to 5.90% | model against extracted columns | met |
+| model_read (errors) | 0 | 0 | no wrong word, no read flagged by the model | model and extracted columns | met |
+| sequencer_bench (failures) | 0 | 0 | 9,639 checks | RTL and model | met |
+| sequencer_reset (unknown outputs) | 0 | 0 | RTL and Yosys netlist | RTL, kit cells | met |
+| sequencer_route (violations) | 0 | 0 | routed and filled | routed layout | met |
+| sequencer_slack_slow, _fast | 0 ns | 0.180 ns | 0.181 ns slow, 0.180 ns fast, both hold, 5% derate | routed layout | met |
 
 The mismatch rows draw forty samples with a fixed seed at ss, 1.08 V and -20 C. The hold margin
 is that of a cell opened on the VGND of the whole array settled in sleep, and the read rows fire
 SAE from the fixed sense delay.
-
-> **Model figures, to be filled in from the model's bench.** Access time of the real-number
-> model against the transistors (model_access, limit 15%) at each corner:
->
-> | Corner | Transistors (ns) | Model (ns) | Error |
-> |---|---|---|---|
-> | tt_1p20V_25C | | | |
-> | ss_1p08V_m20C | | | |
-> | ff_1p32V_85C | | | |
-> | sf_1p08V_m20C | | | |
-> | fs_1p08V_85C | | | |
 
 Two more operating figures come from the same run. While sixteen columns read, VDDP droops at
 most 48 mV behind the header and VGND bounces at most 14 mV (access testbench, ff). The access
@@ -108,10 +103,55 @@ Two crossings outside the five corners were run once, outside CI, with the same 
 devices at 1.08 V and 85 C gave 2.223 ns and 238.8 mV of read SNM, and fast devices at 1.32 V
 and -20 C gave 0.882 ns and 265.5 mV. Neither is worse than the corners.
 
+## Behavioural model
+
+`model/haspr_model.sv` is a real-number SystemVerilog model of the whole macro, with the
+sequencer's RTL inside it. The access pulse starts the sense chain and the row decoder together,
+so the model's access time is
+
+    access = clock-to-pulse + pulse-to-SAE + resolve + output
+
+and the wordline path sets only how long the cell has to split the bitlines:
+
+    develop = max(0, pulse-to-SAE - pulse-to-wordline)
+    split   = min(VDD, cell current x develop / bitline capacitance)
+
+A read fails, and drives DOUT unknown, when the split is below the sense amplifier's offset,
+taken as the mean and six sigma of 40 mismatch samples. In sleep the model gives VGND and the
+retention current of the array, header, clamps, sequencer and pins.
+
+The `model` bench finds every parameter at each corner from block runs on the same netlists as
+the transistor benches, then runs the model in Icarus and one transistor access (reads of two
+complementary words on the macro with sixteen extracted columns), and compares the two:
+
+| Parameter | Block run |
+|---|---|
+| clock-to-pulse, pulse-to-SAE, pulse-to-wordline | clock buffer, timing block, row decoders and wordline drivers on sixteen extracted columns, one read |
+| cell current | one extracted column, wordline up, bitlines held at VDD, transient from the stored value |
+| bitline capacitance | the depletion-law module on the extracted column at the precharge bias |
+| offset | the schematic sense amplifier, 40 fixed-seed mismatch samples, bisection on the split |
+| resolve, output | one extracted column with the model's split on its bitlines, SAE, isolation and the latch enables replayed from the control run, DOUT loaded by a kit flip-flop and 10 fF |
+| VGND, array, header, clamp and pin currents | the core in sleep, DC, with the switched periphery held at 0 V |
+| sequencer current | the routed sequencer clocked into sleep |
+
+Model bench at each corner in the same CI run (transistor access on sixteen extracted columns):
+
+| Corner | Transistors (ns) | Model (ns) | Error | Model's split at SAE (mV) | Offset, mean and six sigma (mV) |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | 1.347 | 1.278 | -5.11% | 465 | 112 |
+| ss_1p08V_m20C | 2.256 | 2.129 | -5.64% | 408 | 111 |
+| ff_1p32V_85C | 0.935 | 0.893 | -4.46% | 510 | 101 |
+| sf_1p08V_m20C | 1.733 | 1.642 | -5.26% | 296 | 113 |
+| fs_1p08V_85C | 1.746 | 1.643 | -5.90% | 513 | 110 |
+
+The model is 4 to 6% fast at every corner. Its split is larger than the one that the access
+testbench measures at SAE (355 mV at tt, 217 mV at sf), because it counts the cell's full read
+current from the wordline's midpoint, where the wordline is still rising.
+
 ## Retention current by block
 
 The sleep testbench splits the supply current at tt, 1.2 V and 85 C, with the clock stopped, by
-block (extracted columns, CI run of eaf4446):
+block (extracted columns, CI run of de2c2cf):
 
 | Block | Current (nA) |
 |---|---|
@@ -154,10 +194,11 @@ come from `signoff sim signoff/haspr_column.toml bitline` at each corner (run fo
 The capacitance falls by less than 4% from 0 V to VDD, because the wire is more than half of it.
 The module leaves out the gates on the bitline and the sense node (four of them).
 
-> **Model sweeps, to be added with the model.** Access time against VDD (1.08 to 1.32 V) and
-> against temperature (-20 to 85 C) at the five corners, and retention current against
-> temperature, from the model: `doc/access_sweep.png` and `doc/retention_sweep.png`, written by
-> `make sweep-plots` from the model's sweep files.
+The model's sweeps (`make sweeps`: access against VDD and temperature at every corner, and the
+retention current against temperature) were started in this session but stopped for the CI run
+after three points, sf at 1.08, 1.2 and 1.32 V and -20 C. Those points are in `doc/sweeps/`
+(model figures): access 1.642, 1.255 and 1.023 ns, split at SAE 296, 362 and 431 mV, no read
+flagged. The curves are not drawn yet, and the sweeps stay on the pending list.
 
 ## Drawn column
 
@@ -182,12 +223,29 @@ with the neighbour and reach 0.145 um past each side. The input latches, decoder
 footer, header and sequencer are not drawn yet, so the macro's area is not known.
 
 The column passes the kit's KLayout deck with no error, LVS matches, and the extraction holds
-113 fF of wiring (CI run of eaf4446).
+113 fF of wiring (CI run of de2c2cf).
 
-> **Sequencer flow figures, to be filled in from the kit's stock flow.** Routing and design-rule
-> violations (sequencer_route, limit 0), worst setup or hold slack at the slow and fast corners
-> with a 5% derate (sequencer_slack_slow and sequencer_slack_fast, limit 0 ns), and the
-> sequencer's area.
+## Sequencer
+
+The power-mode sequencer is three kit flip-flops and seven gates from Yosys, on the always-on
+supply. The kit's stock OpenROAD flow places, routes and fills it (`make seq-flow`, part of the
+build) with slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty timed together and a 5% derate,
+and fills with sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap fill leaks by gate
+tunnelling. The flow adds three sg13g2_buf_1 of clock tree.
+
+| Figure | Value |
+|---|---|
+| route and design-rule violations | 0 |
+| worst slack, slow corner | 0.181 ns (hold; setup 13.18 ns) |
+| worst slack, fast corner | 0.180 ns (hold; setup 13.60 ns) |
+| die | 97.7 um square, set by the platform's power grid; 258 um2 of cells |
+| sleep current at tt, 1.2 V, 85 C, kit-cell schematics | 19.6 nA from Yosys, 22.2 nA routed |
+
+The slacks and violations come from the flow's own reports in the CI run of de2c2cf
+(`seq_flow`). The routed netlist was simulated in every macro testbench in the CI run of 6ab4c9f:
+the sleep testbench gave 77.12 nA for the whole macro at tt, 1.2 V and 85 C, but retention and
+start-up runs stopped on the host's clock buffer, so the macro testbenches keep the Yosys
+netlist.
 
 ## Known limits
 
@@ -195,14 +253,19 @@ The column passes the kit's KLayout deck with no error, LVS matches, and the ext
   It rose from 1.37 pJ on the schematic column because each latch enable (LE, LEB, OLE, OLEB)
   carries about 100 fF of extracted line across the sixteen columns, half of it coupling to its
   complement, and every bitline 11 fF of wire.
-- SAE fires from a fixed chain of eight minimum inverters, not from the bitlines. The split it
-  leaves at sf on the extracted column (217 mV) is about twice the 115 mV that the sense
-  amplifier's offset asks, and the mismatch run at ss read every sample, but the margin is not
+- SAE fires from a fixed chain of eight minimum inverters, not from the bitlines. The access
+  testbench measures 217 mV of split at SAE at sf, where the chain is fastest against the cell,
+  and the model's block runs give 296 mV there, against 113 mV for the mean and six sigma of the
+  sense amplifier's offset. The mismatch run at ss read every sample, but the margin is not
   tracked against the cell.
 - A replica-bitline self-timed read is later work.
-- The CI run takes 87 minutes on eight cores, against an aim of 30 and a target of 45 minutes.
-  The five retention runs take 54 to 56 minutes each and the function run 35, beyond the limit
-  of 20 minutes for one run.
-- The model, the sequencer's bench and its flow through the kit's stock flow are not built, so
-  the rows model_access, sequencer_bench, sequencer_reset, sequencer_route and the two slack
-  rows are open.
+- The CI run takes CI_MINUTES minutes on eight cores, against an aim of 30 and a target of 45
+  minutes. The five retention runs take about 55 minutes each and the function run 35, beyond
+  the limit of 20 minutes for one run.
+- The macro testbenches simulate the sequencer as Yosys writes it. With the routed netlist, the
+  sleep testbench ran at every corner, but retention and start-up stopped on the host's clock
+  buffer at the looser truncation tolerance that keeps them inside the CI time.
+- The model's sleep run holds the switched periphery at 0 V, because left to find its own level
+  it converged too slowly at the cold corners. Its retention current is therefore an upper bound
+  on the header's and the periphery's share, and the sleep testbench is the figure for the
+  retention rows.
