@@ -259,7 +259,7 @@ netlist.
   sense amplifier's offset. The mismatch run at ss read every sample, but the margin is not
   tracked against the cell.
 - A replica-bitline self-timed read is later work.
-- The CI run takes CI_MINUTES minutes on eight cores, against an aim of 30 and a target of 45
+- The CI run takes 107 minutes on eight cores, against an aim of 30 and a target of 45
   minutes. The five retention runs take about 55 minutes each and the function run 35, beyond
   the limit of 20 minutes for one run.
 - The macro testbenches simulate the sequencer as Yosys writes it. With the routed netlist, the
