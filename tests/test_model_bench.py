@@ -47,6 +47,19 @@ def test_sense_timing_takes_the_falling_node_either_side():
     assert resolved == pytest.approx(1.575)
 
 
+def test_sense_timing_with_a_node_already_below_half_at_sae():
+    rows = sense_rows(9.0, 9.0, 2.2)
+    for row in rows:
+        row[3] = 0.4 if row[0] >= 0.5 else VDD
+    sae, resolved, dout = bench.sense_timing(rows, VDD)
+    assert resolved == pytest.approx(sae)
+    assert dout == pytest.approx(2.175)
+    for row in rows:
+        row[2], row[3] = row[3], VDD
+    _, resolved, _ = bench.sense_timing(rows, VDD)
+    assert resolved == pytest.approx(sae)
+
+
 def test_sense_timing_without_a_decision_fails():
     with pytest.raises(bench.ModelBenchError):
         bench.sense_timing(sense_rows(9.0, 9.0, 2.2), VDD)
