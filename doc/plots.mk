@@ -44,7 +44,7 @@ doc/timing.png: build/plots/timing.txt scripts/plots.py
 
 # MODEL SWEEPS
 doc/access_sweep.png: doc/sweeps/access.csv scripts/plots.py
-	python3 scripts/plots.py access $< --out $@ --label "model"
+	python3 scripts/plots.py access $< --out $@ --label "model figures from make sweeps, tables in doc/sweeps"
 
 doc/retention_sweep.png: doc/sweeps/retention.csv scripts/plots.py
-	python3 scripts/plots.py retention $< --out $@ --label "model"
+	python3 scripts/plots.py retention $< --out $@ --label "model figures from make sweeps, tables in doc/sweeps"

@@ -181,9 +181,8 @@ landing, after `signoff run signoff/haspr_column.toml` for the drawn column. Onl
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list. `make crossings` runs the access and butterfly testbenches at the two crossings outside the
 corners (recorded in `doc/crossings.md`). `make sweeps` runs the behavioural model's block runs
-over VDD and temperature at every corner (outside CI, tables in `doc/sweeps/`, where only three
-points have run so far), and `make plots`
-draws the datasheet's curves. `make all` takes the sequencer through the kit's stock OpenROAD
+over VDD and temperature at every corner (outside CI, about 35 runs of 7 minutes, tables in
+`doc/sweeps/` with the run that made them), and `make plots` draws the datasheet's curves. `make all` takes the sequencer through the kit's stock OpenROAD
 flow (`make seq-flow`), whose routed netlist every macro testbench then simulates. The datasheet
 is `doc/datasheet.md`.
 

@@ -194,11 +194,31 @@ come from `signoff sim signoff/haspr_column.toml bitline` at each corner (run fo
 The capacitance falls by less than 4% from 0 V to VDD, because the wire is more than half of it.
 The module leaves out the gates on the bitline and the sense node (four of them).
 
-The model's sweeps (`make sweeps`: access against VDD and temperature at every corner, and the
-retention current against temperature) were started in this session but stopped for the CI run
-after three points, sf at 1.08, 1.2 and 1.32 V and -20 C. Those points are in `doc/sweeps/`
-(model figures): access 1.642, 1.255 and 1.023 ns, split at SAE 296, 362 and 431 mV, no read
-flagged. The curves are not drawn yet, and the sweeps stay on the pending list.
+![Access time against VDD and temperature, model](access_sweep.png)
+
+![Retention current against temperature, model](retention_sweep.png)
+
+Both plots are model figures from `make sweeps`, which runs the model bench's block runs and the
+model at every corner, over VDD at the corner's own temperature and over temperature at its own
+VDD (35 points, tables in `doc/sweeps/`, with the Yosys netlist of the sequencer). The run was
+started at commit 8501112. Its point at fs and 1.32 V stopped on the sense run's measurement and
+was rerun after the fix at commit 9beb811 (the note on the model's sense run past half the
+supply). No read is flagged as failed at any point.
+
+| Figure (model) | Lowest | Highest |
+|---|---|---|
+| access, 1.08 to 1.32 V | 0.840 ns (ff, 1.32 V, -20 C) | 2.129 ns (ss, 1.08 V, -20 C) |
+| split at SAE | 296 mV (sf, 1.08 V, -20 C) | 647 mV (fs, 1.32 V, 85 C) |
+| retention current, -20 to 85 C | 0.90 nA (ss, 1.08 V, -20 C) | 536 nA (ff, 1.32 V, 85 C) |
+| retention current, tt, 1.2 V, 85 C | 79.3 nA | |
+
+Access falls by 30 to 41% from 1.08 to 1.32 V and moves by less than 7% over temperature, so
+supply, not temperature, sets the speed. The retention current rises eight- to thirteenfold from
+25 to 85 C. The model's sleep run holds the switched periphery at 0 V (see the known
+limits), so its sleep figures are upper bounds on the header's and periphery's share: at tt,
+1.2 V and 85 C it gives 79.3 nA against 74.5 nA from the sleep testbench. At fs it puts the
+array at 11.4 nA at -20 C against 5.5 nA at 25 C. The sleep testbench has not run at fs and
+-20 C, so that rise is not confirmed on the transistors.
 
 ## Drawn column
 
