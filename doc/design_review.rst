@@ -69,8 +69,10 @@ First review
    * - 8
      - Decap fill on the sequencer leaks unseen.
      - medium
-     - The sequencer's flow is to fill with fill cells only.
-     - Not built yet: the flow is pending, and the sleep testbench simulates the Yosys netlist.
+     - The sequencer's flow fills with sg13g2_fill_1 and sg13g2_fill_2 only.
+     - ``sequencer_route`` in the CI run of de2c2cf. The sleep testbench ran on the routed netlist
+       in the CI run of 6ab4c9f (77.12 nA at tt, 1.2 V and 85 C, against 74.5 nA on the Yosys
+       netlist); the macro testbenches keep the Yosys netlist (note on the routed sequencer).
    * - 9
      - The sense delay is far longer than the split needs, so bitlines swing fully.
      - medium
@@ -199,8 +201,9 @@ from the first cut's CI run and from hand estimates.
      - The flow runs in the build (``make all`` makes ``seq-flow`` and ``seq-final-spice``), and
        ``seq_flow`` only reads the flow's reports and fails on a missing one. The routed netlist
        ran in every macro testbench in the CI run of 6ab4c9f, where the sleep testbench passed at
-       every corner but retention and start-up stopped on the host's clock buffer, so the
-       testbenches keep the Yosys netlist for now (``signoff/pending``).
+       every corner but retention and start-up stopped in the solver, so the testbenches keep
+       the Yosys netlist (``signoff/pending``, three attempts in the note on the routed
+       sequencer).
      - CI on a clean clone (the run of de2c2cf); ``sequencer_route`` and the two slack rows;
        ``tests/test_flowreport.py``.
    * - 17

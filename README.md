@@ -75,8 +75,10 @@ flags every read as failed (the `model_read` row, also run by hand at tt and sf 
 
 The macro testbenches simulate the sequencer as Yosys writes it. In the CI run of 6ab4c9f they
 simulated the netlist routed by the stock flow instead: every row passed except three retention
-runs and one start-up run, which stopped on the host's clock buffer at the looser truncation
-tolerance (the note on the routed sequencer). The sleep testbench ran on the routed netlist at
+runs and one start-up run, where ngspice stopped with "timestep too small". The message names
+the host's clock buffer, but the failing step is a Newton try across a read's regeneration in
+the macro, and the routed netlist only moves the steps onto a read that fails (the note on the
+routed sequencer, with three attempts). The sleep testbench ran on the routed netlist at
 every corner, with 77.12 nA at tt, 1.2 V and 85 C (sequencer 20.6 nA, against 18.1 nA from
 Yosys) and 543 nA at ff.
 
@@ -183,7 +185,8 @@ list. `make crossings` runs the access and butterfly testbenches at the two cros
 corners (recorded in `doc/crossings.md`). `make sweeps` runs the behavioural model's block runs
 over VDD and temperature at every corner (outside CI, about 35 runs of 7 minutes, tables in
 `doc/sweeps/` with the run that made them), and `make plots` draws the datasheet's curves. `make all` takes the sequencer through the kit's stock OpenROAD
-flow (`make seq-flow`), whose routed netlist every macro testbench then simulates. The datasheet
+flow (`make seq-flow`), whose reports `seq_flow` reads; the macro testbenches simulate the
+Yosys netlist. The datasheet
 is `doc/datasheet.md`.
 
 ## Layout of the repository

@@ -132,7 +132,7 @@ complementary words on the macro with sixteen extracted columns), and compares t
 | offset | the schematic sense amplifier, 40 fixed-seed mismatch samples, bisection on the split |
 | resolve, output | one extracted column with the model's split on its bitlines, SAE, isolation and the latch enables replayed from the control run, DOUT loaded by a kit flip-flop and 10 fF |
 | VGND, array, header, clamp and pin currents | the core in sleep, DC, with the switched periphery held at 0 V |
-| sequencer current | the routed sequencer clocked into sleep |
+| sequencer current | the Yosys netlist of the sequencer clocked into sleep |
 
 Model bench at each corner in the same CI run (transistor access on sixteen extracted columns):
 
@@ -263,9 +263,9 @@ tunnelling. The flow adds three sg13g2_buf_1 of clock tree.
 
 The slacks and violations come from the flow's own reports in the CI run of de2c2cf
 (`seq_flow`). The routed netlist was simulated in every macro testbench in the CI run of 6ab4c9f:
-the sleep testbench gave 77.12 nA for the whole macro at tt, 1.2 V and 85 C, but retention and
-start-up runs stopped on the host's clock buffer, so the macro testbenches keep the Yosys
-netlist.
+the sleep testbench gave 77.12 nA for the whole macro at tt, 1.2 V and 85 C, but three
+retention runs and one start-up run stopped in the solver, so the macro testbenches keep the
+Yosys netlist.
 
 ## Known limits
 
@@ -283,8 +283,9 @@ netlist.
   minutes. The five retention runs take about 55 minutes each and the function run 35, beyond
   the limit of 20 minutes for one run.
 - The macro testbenches simulate the sequencer as Yosys writes it. With the routed netlist, the
-  sleep testbench ran at every corner, but retention and start-up stopped on the host's clock
-  buffer at the looser truncation tolerance that keeps them inside the CI time.
+  sleep testbench ran at every corner, but ngspice stopped in retention and start-up runs on a
+  Newton try across a read's regeneration. Clock points across every read carried start-up at
+  every corner and retention at tt and ss through, and retention at sf still stopped.
 - The model's sleep run holds the switched periphery at 0 V, because left to find its own level
   it converged too slowly at the cold corners. Its retention current is therefore an upper bound
   on the header's and the periphery's share, and the sleep testbench is the figure for the

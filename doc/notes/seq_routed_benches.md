@@ -106,14 +106,24 @@ read of row 14 after the first sleep, after 25.4 minutes of CPU. Its last points
 about 100 ps long, this time up to the point at 1.25 ns. The points shorten the step where they
 sit but do not bound it between them, so they move the stop rather than remove it.
 
-## Fix
+## Status
 
-None yet. The macro testbenches keep the Yosys netlist, as in the passing CI run of eaf4446,
-while the flow still runs in the build and `seq_flow` reads its reports. Every stop we examined
-(start-up at ss, plain and with trapezoidal integration, and both retention stops at sf) is a
-try of about 100 ps across the regeneration of a read, 1.15 to 1.5 ns after the clock edge at
-the slow corners. A fix has to bound the step there, not only restart it, at every corner and
-within a few percent of CPU time. Flat clock points 50 ps apart across the read would bound it,
-but by our estimate they would add about 100 time points to each cycle of a retention run,
-which now takes about 230. We have not found a fix, and simulating the routed netlist in every
-testbench stays on the pending list.
+Three attempts are recorded here, and none runs every testbench on the routed netlist:
+
+1. The routed netlist as written, in the CI run of 6ab4c9f: three retention runs and one
+   start-up run stop.
+2. Solver settings on the start-up deck at ss: trapezoidal integration and larger iteration
+   limits still stop, and a charge tolerance of 1e-15 C runs to the end at 72 % more CPU time,
+   which the CI run cannot carry.
+3. Flat clock points across every read: start-up at all five corners and retention at tt and ss
+   run with every word correct, and retention at sf still stops (best figure of the three).
+
+The macro testbenches keep the Yosys netlist, as in the passing CI run of eaf4446, while the flow
+still runs in the build and `seq_flow` reads its reports. Every stop we examined (start-up at ss,
+plain and with trapezoidal integration, and both retention stops at sf) is a try of about 100 ps
+across the regeneration of a read, 1.15 to 1.5 ns after the clock edge at the slow corners. A fix
+has to bound the step there, not only restart it, at every corner and within a few percent of
+CPU time. Flat clock points 50 ps apart across the read would bound it, but by our estimate they
+would add about 100 time points to each cycle of a retention run, which now takes about 230.
+The cost of a clock edge must come down first. Simulating the routed netlist in every testbench
+stays on the pending list.
