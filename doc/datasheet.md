@@ -200,16 +200,16 @@ The module leaves out the gates on the bitline and the sense node (four of them)
 
 Both plots are model figures from `make sweeps`, which runs the model bench's block runs and the
 model at every corner, over VDD at the corner's own temperature and over temperature at its own
-VDD (35 points, tables in `doc/sweeps/`, with the Yosys netlist of the sequencer). The run was
+VDD (35 runs at 29 distinct points, tables in `doc/sweeps/`, with the Yosys netlist of the sequencer). The run was
 started at commit 8501112. Its point at fs and 1.32 V stopped on the sense run's measurement and
 was rerun after the fix at commit 9beb811 (the note on the model's sense run past half the
 supply). No read is flagged as failed at any point.
 
 | Figure (model) | Lowest | Highest |
 |---|---|---|
-| access, 1.08 to 1.32 V | 0.840 ns (ff, 1.32 V, -20 C) | 2.129 ns (ss, 1.08 V, -20 C) |
+| access | 0.840 ns (ff, 1.32 V, -20 C) | 2.129 ns (ss, 1.08 V, -20 C) |
 | split at SAE | 296 mV (sf, 1.08 V, -20 C) | 647 mV (fs, 1.32 V, 85 C) |
-| retention current, -20 to 85 C | 0.90 nA (ss, 1.08 V, -20 C) | 536 nA (ff, 1.32 V, 85 C) |
+| retention current | 0.90 nA (ss, 1.08 V, -20 C) | 536 nA (ff, 1.32 V, 85 C) |
 | retention current, tt, 1.2 V, 85 C | 79.3 nA | |
 
 Access falls by 30 to 41% from 1.08 to 1.32 V and moves by less than 7% over temperature, so
