@@ -31,7 +31,8 @@ devices at each corner.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit
-de2c2cf, with an empty HOME), unless the row says otherwise. The macro testbenches simulate
+b945019, with an empty HOME), unless the row says otherwise. Its testbenches simulate the same
+netlists as the CI run of de2c2cf and repeat its figures. The macro testbenches simulate
 sixteen columns extracted from the drawn layout (Magic, capacitance only). The rest of the macro
 (input latches, decoder, timing, footer, header, and the sequencer in kit cells from Yosys) is
 simulated from its schematic, with estimates only for the wires outside the columns. The worst
@@ -63,7 +64,7 @@ are in `signoff/pending`.
 
 That run ended SIGNOFF PASS for both configurations, the column's and the macro's, with exit 0.
 Only the project's own rows stand on the pending list: the routed sequencer in the macro
-testbenches, the model's sweeps, and the replica-bitline read.
+testbenches, after three recorded attempts, and the replica-bitline read.
 
 The four planted faults are all caught in that run (signoff's faults check): the cell's pull-down at the access device's width
 (read SNM), the shared bitline contacts of rows 0 and 1 left out (LVS of the column), release
@@ -149,7 +150,7 @@ past each side.
 
 ![The drawn column, turned sideways: cells on the left, periphery on the right](doc/haspr_column.png)
 
-`signoff run signoff/haspr_column.toml` in the CI run of de2c2cf: zero DRC errors in the
+`signoff run signoff/haspr_column.toml` in the CI run of b945019: zero DRC errors in the
 kit's KLayout deck, LVS match, capacitance-only extraction (113 fF of wiring), and the planted
 layout fault (the shared bitline contacts of rows 0 and 1 left out) caught by LVS. Our own
 LU.b and wide-metal spacing script reports no violation (`make rules`).
@@ -208,7 +209,7 @@ is `doc/datasheet.md`.
 
 ## CPU time
 
-The figures are the time of each run in the CI run of 2026-12-26 on commit de2c2cf, read from
+The figures are the time of each run in the CI run of 2026-12-26 on commit b945019, read from
 the times of the files in its run folder. Eight runs shared the eight cores, so each run's time
 is its CPU time on one loaded core. Every macro testbench keeps the host of kit flip-flops, whose
 XSPICE program makes ngspice lower the truncation tolerance to 1; each testbench sets the
@@ -217,23 +218,25 @@ tolerance it needs (the note on the host's truncation tolerance). PWL-driven pin
 
 | Testbench | Runs in CI | Content a run | trtol | Minutes a run, measured | Run-minutes |
 |---|---|---|---|---|---|
-| `retention` | 5 | 77 clock edges and two 6 ms sleeps | 3 | 47.8 to 50.5 | 247 |
-| `sleep` | 6 | 12 clock edges and one 6 ms sleep | 3 | 10.3 to 10.7 | 63 |
-| `access` | 5 | 14 clock edges, writes and reads | 1 | 10.3 to 10.9 | 53 |
-| `read_mc` | 40 | 8.5 cycles on the one-column slice | 1 | 1.5 to 1.7 | 64 |
-| `startup` | 5 | 18 clock edges from the supply ramp | 7, TMAX 100 ps | 9.7 to 10.1 | 50 |
-| `function` | 1 | 40 clock edges | 1 | 31.2 | 31 |
-| `hold` | 40 | one settled array, then a DC sweep | 1 | 0.7 to 0.8 | 30 |
-| `energy` | 1 | 16 clock edges | 1 | 11.4 | 11 |
-| `model` (command) | 5 | block runs (control path on sixteen extracted columns, cell, 40 offset samples, four sense runs, sleep, sequencer), the model in Icarus, one transistor access of 7 clock edges | 1 | 9.5 to 11.0 | 51 |
-| fault: wordline driver at the editor's default | 5 | the model bench on the patched copy | 1 | 8.7 to 9.9 | 46 |
+| `retention` | 5 | 77 clock edges and two 6 ms sleeps | 3 | 41.1 to 43.6 | 212 |
+| `sleep` | 6 | 12 clock edges and one 6 ms sleep | 3 | 8.9 to 9.5 | 55 |
+| `access` | 5 | 14 clock edges, writes and reads | 1 | 9.2 to 10.7 | 51 |
+| `read_mc` | 40 | 8.5 cycles on the one-column slice | 1 | 1.1 to 1.5 | 54 |
+| `startup` | 5 | 18 clock edges from the supply ramp | 7, TMAX 100 ps | 8.1 to 8.9 | 42 |
+| `function` | 1 | 40 clock edges | 1 | 26.3 | 26 |
+| `hold` | 40 | one settled array, then a DC sweep | 1 | 0.6 to 0.8 | 29 |
+| `energy` | 1 | 16 clock edges | 1 | 9.6 | 10 |
+| `model` (command) | 5 | block runs (control path on sixteen extracted columns, cell, 40 offset samples, four sense runs, sleep, sequencer), the model in Icarus, one transistor access of 7 clock edges | 1 | 7.8 to 9.1 | 42 |
+| fault: wordline driver at the editor's default | 5 | the model bench on the patched copy | 1 | 8.6 to 11.2 | 48 |
 | `snm`, and its fault | 10 | DC sweep of one cell | DC | under 0.1 | 0.2 |
 | `seq_bench`, `seq_reset`, `seq_flow`, the logic fault | 4 | Icarus, and the flow's reports | | under 0.1 | 0.2 |
 | column configuration | 1 | DRC, LVS, extraction, `bitline` at five corners, the layout fault | default | under 1 in all | 1 |
 | sequencer flow in the build | 1 | the kit's stock OpenROAD flow, two threads | | about 1 | 1 |
 
-That comes to about 648 run-minutes, 81 minutes over eight cores, and the five
-retention runs take 48 to 51 minutes each. The whole `.ci/run` on a clean clone took 107
-minutes (6,445 s) of wall time, build and tests included, against 87 minutes for the CI run of
-eaf4446 without the model and the sequencer's benches. Both the aim of 30 minutes and the target
-of 45 are missed, and the retention and function runs exceed the 20-minute limit for one run.
+That comes to about 570 run-minutes, 71 minutes over eight cores, and the five retention runs
+take 41 to 44 minutes each. The whole `.ci/run` on a clean clone took 97 minutes (5,812 s) of
+wall time, build and tests included, against 107 minutes for the CI run of de2c2cf with the
+same testbenches on the same kind of machine. Both the aim of 30 minutes and the target of 45
+are missed, and the retention and function runs exceed the 25-minute cap for one run.
+`make sweeps` is outside CI: 35 runs of the model bench's block runs, about 7 minutes each with
+three at a time.

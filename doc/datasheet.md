@@ -58,8 +58,8 @@ not to scale across the stopped clock.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit
-de2c2cf), unless the row says otherwise. Its transistor testbenches simulate the same netlists as
-the CI run of eaf4446 and repeat its figures. The macro testbenches simulate sixteen columns
+b945019), unless the row says otherwise. Its testbenches simulate the same netlists as the CI
+runs of de2c2cf and eaf4446 and repeat their figures. The macro testbenches simulate sixteen columns
 extracted from the drawn layout (Magic, capacitance only) and the rest of the macro from its
 schematic, with estimates only for the wires outside the columns. The column says for each
 figure which netlist it comes from. The worst corner is named, and the range covers every corner
@@ -151,7 +151,7 @@ current from the wordline's midpoint, where the wordline is still rising.
 ## Retention current by block
 
 The sleep testbench splits the supply current at tt, 1.2 V and 85 C, with the clock stopped, by
-block (extracted columns, CI run of de2c2cf):
+block (extracted columns, CI run of b945019):
 
 | Block | Current (nA) |
 |---|---|
@@ -243,7 +243,7 @@ with the neighbour and reach 0.145 um past each side. The input latches, decoder
 footer, header and sequencer are not drawn yet, so the macro's area is not known.
 
 The column passes the kit's KLayout deck with no error, LVS matches, and the extraction holds
-113 fF of wiring (CI run of de2c2cf).
+113 fF of wiring (CI run of b945019).
 
 ## Sequencer
 
@@ -261,7 +261,7 @@ tunnelling. The flow adds three sg13g2_buf_1 of clock tree.
 | die | 97.7 um square, set by the platform's power grid; 258 um2 of cells |
 | sleep current at tt, 1.2 V, 85 C, kit-cell schematics | 19.6 nA from Yosys, 22.2 nA routed |
 
-The slacks and violations come from the flow's own reports in the CI run of de2c2cf
+The slacks and violations come from the flow's own reports in the CI run of b945019
 (`seq_flow`). The routed netlist was simulated in every macro testbench in the CI run of 6ab4c9f:
 the sleep testbench gave 77.12 nA for the whole macro at tt, 1.2 V and 85 C, but three
 retention runs and one start-up run stopped in the solver, so the macro testbenches keep the
@@ -279,9 +279,9 @@ Yosys netlist.
   sense amplifier's offset. The mismatch run at ss read every sample, but the margin is not
   tracked against the cell.
 - A replica-bitline self-timed read is later work.
-- The CI run takes 107 minutes on eight cores, against an aim of 30 and a target of 45
-  minutes. The five retention runs take about 55 minutes each and the function run 35, beyond
-  the limit of 20 minutes for one run.
+- The CI run takes 97 minutes on eight cores (CI run of b945019), against an aim of 30 and a
+  target of 45 minutes. The five retention runs take 41 to 44 minutes each and the function run
+  26, beyond the cap of 25 minutes for one run.
 - The macro testbenches simulate the sequencer as Yosys writes it. With the routed netlist, the
   sleep testbench ran at every corner, but ngspice stopped in retention and start-up runs on a
   Newton try across a read's regeneration. Clock points across every read carried start-up at
