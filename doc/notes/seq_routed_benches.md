@@ -75,8 +75,8 @@ which ngspice restarts at first order with a tenth of the step, and four of them
 ## Attempt: clock points across every read
 
 The clock sources of the retention and start-up testbenches were given flat points 0.6, 1.0, 1.4
-and 1.8 ns after every rising edge (`READ_POINTS` in `scripts/gen_vectors.py`, commit 94121b3 on
-the branch `read-points-attempt`). The waveform and its edges are unchanged, and the host's
+and 1.8 ns after every rising edge (a list of offsets in `scripts/gen_vectors.py` that the clock writer added
+after each rising edge of the retention and start-up programs, not kept). The waveform and its edges are unchanged, and the host's
 flip-flops and the shared clock buffer stay. SAE fires about 0.8 ns after the clock at tt and
 1.3 ns at ss. Runs with the routed netlist (`signoff sim`, sixteen extracted columns):
 
