@@ -293,16 +293,6 @@ def crossing(rows, index, level, after=0.0, direction=0):
     return None
 
 
-def level_at(rows, index, time):
-    for previous, current in zip(rows, rows[1:]):
-        if previous[0] <= time <= current[0]:
-            if current[0] == previous[0]:
-                return current[index]
-            fraction = (time - previous[0]) / (current[0] - previous[0])
-            return previous[index] + fraction * (current[index] - previous[index])
-    raise ModelBenchError(f"no sample at {time:g} s in the sense run")
-
-
 def sense_timing(rows, vdd):
     """SAE to the falling sense node, and that node to DOUT, both at half the supply."""
     half = vdd / 2
@@ -312,7 +302,8 @@ def sense_timing(rows, vdd):
 
     # A split wider than half the supply puts the low sense node below half before SAE fires,
     # so the amplifier has nothing left to resolve and the output counts from SAE.
-    if min(level_at(rows, 2, sae), level_at(rows, 3, sae)) < half:
+    time = [row[0] for row in rows]
+    if min(waves.value_at(time, [row[node] for row in rows], sae) for node in (2, 3)) < half:
         return sae, sae, crossing(rows, 4, half, sae)
 
     falls = [time for time in (crossing(rows, 2, half, sae, -1), crossing(rows, 3, half, sae, -1)) if time is not None]
