@@ -238,5 +238,6 @@ take 41 to 44 minutes each. The whole `.ci/run` on a clean clone took 97 minutes
 wall time, build and tests included, against 107 minutes for the CI run of de2c2cf with the
 same testbenches on the same kind of machine. Both the aim of 30 minutes and the target of 45
 are missed, and the retention and function runs exceed the 25-minute cap for one run.
+Peak memory was not recorded in this run.
 `make sweeps` is outside CI: 35 runs of the model bench's block runs, about 7 minutes each with
 three at a time.
