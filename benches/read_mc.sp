@@ -57,8 +57,9 @@ cl0 dout0 0 10f
 vmacro vddm 0 {vdd}
 xslice clk rst_n sleep ce we addr0 addr1 addr2 addr3 din0 dout0 ready vddm 0 haspr_slice
 
-* uic starts from the preload, as in the macro testbenches.
-.tran 1n 170n uic
+* uic starts from the preload, as in the macro testbenches. A DC solution failed on one of four
+* mismatch samples at ss. The run stops once the load flop has taken the last word.
+.tran 1n 90n uic
 .control
 save v(clk) v(xslice.sae) v(xslice.xcol0.bl) v(xslice.xcol0.blb) v(dout0) v(q0)
 run

@@ -11,15 +11,18 @@ SLICE_PATH = "xslice"
 SIGNALS = ["CLK", "RST_N", "SLEEP", "CE", "WE", "ADDR0", "ADDR1", "ADDR2", "ADDR3", f"DIN{COLUMN}"]
 
 
+FIRST_EDGE = 4e-9
+
+
 def read_mc_program():
     # One read of each value: row 15 holds a 1 in column 0 and row 0 a 0, so DOUT toggles on both
-    # reads and every address bit changes between them. Each sample draws its own cells and
-    # amplifier, and two reads keep a sample near a CPU minute.
-    program = gen_vectors.Program(preload=gen_vectors.checkerboard_rows())
-    program.reset()
+    # reads and every address bit changes between them. Reset is held from the start, so one
+    # reset edge and one release edge come before the first read, and the clock's extra edge
+    # after the last op captures the last word.
+    program = gen_vectors.Program(preload=gen_vectors.checkerboard_rows(), first_edge=FIRST_EDGE)
+    program.reset(edges=1)
     for address in (15, 0):
         program.read(address)
-    program.idle()
     return program
 
 

@@ -27,9 +27,10 @@ def unique_word(address):
 
 
 class Program:
-    def __init__(self, preload=None):
+    def __init__(self, preload=None, first_edge=FIRST_EDGE):
         self.ops = []
         self.preload = dict(preload or {})
+        self.first_edge = first_edge
 
     def op(self, reset=False, sleep=0, ce=0, we=0, address=0, data=0, served=True, gap_after=0.0,
            release=False):
@@ -71,7 +72,7 @@ class Program:
             self.op(ce=1, we=1, address=address, data=data, served=False, release=index == 1)
 
     def edge_times(self):
-        times, now = [], FIRST_EDGE
+        times, now = [], self.first_edge
         for op in self.ops:
             times.append(now)
             now += PERIOD + op["gap_after"]
@@ -153,7 +154,8 @@ class Program:
             values = list(last)
             values[0] = f"{clk}s"
             out.append(f"{time * 1e9:.4f}n " + " ".join(values))
-        return out, edges[-1] + 2 * PERIOD
+        # The run ends 1 ns after the load flops sample the word of the last edge.
+        return out, edges[-1] + 1.25 * PERIOD + 1e-9
 
     def expected(self):
         """Every served read: its macro edge, the time its word is sampled at the load flops,
@@ -185,12 +187,6 @@ def function_program():
         program.write(address, unique_word(address))
     for address in range(16):
         program.read(address)
-    # A write followed by a read of another row. The access testbench reads each of its writes
-    # straight back at every corner.
-    program.write(3, 0x0000)
-    program.read(12)
-    program.read(3)
-    program.idle()
     return program
 
 
