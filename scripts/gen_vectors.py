@@ -181,7 +181,9 @@ class Program:
 
 
 def function_program():
-    program = Program()
+    # The array starts from the inverse of the words, so every write flips every cell. Started
+    # with every cell at VSS on both sides, the deck stopped 0.43 ns in at trtol 3.
+    program = Program(preload={address: unique_word(address) ^ 0xFFFF for address in range(16)})
     program.reset()
     for address in range(16):
         program.write(address, unique_word(address))

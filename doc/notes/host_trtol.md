@@ -66,3 +66,18 @@ Each testbench says so in a comment. In the CI run of commit eaf4446 every reten
 start-up run reached its end at all five corners with every word correct; a retention run took
 54 to 56 minutes against 85 to 91 at trtol 1, and the whole CI run 87 minutes against 109. The
 README's CPU table is from that run.
+
+## Function at trtol 3
+
+The function testbench ran at trtol 1 for 26.3 minutes in the CI run of b945019, over the
+25-minute cap for one run. It was then cut to the edges its row needs (sixteen writes and
+sixteen reads, 36 edges) and set to trtol 3:
+
+| Deck | Result (`signoff sim`, tt, four to six other runs on the machine) |
+|---|---|
+| trtol 3, array at VSS on both sides under `uic` | "timestep too small" at 0.43 ns, at `xhost.xclk.net1` |
+| trtol 3, array preloaded with the inverse of every word | 0 errors in 16 reads, access 1.364 ns (1.346 ns at trtol 1), 18.8 CPU minutes, 372 MB |
+
+As in the retention testbench, the cold array was the trouble, so the function testbench now
+preloads the inverse words and every write flips every cell. The write followed by a read of
+another row, which the cut program left out, is no longer simulated in this testbench.
