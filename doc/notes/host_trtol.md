@@ -79,5 +79,6 @@ sixteen reads, 36 edges) and set to trtol 3:
 | trtol 3, array preloaded with the inverse of every word | 0 errors in 16 reads, access 1.364 ns (1.346 ns at trtol 1), 18.8 CPU minutes, 372 MB |
 
 As in the retention testbench, the cold array was the trouble, so the function testbench now
-preloads the inverse words and every write flips every cell. The write followed by a read of
-another row, which the cut program left out, is no longer simulated in this testbench.
+preloads the inverse words and every write flips every cell. The cut left out a write of row 3
+followed by reads of rows 12 and 3. The first read (row 0) still comes straight after the write
+of row 15, and the access testbench reads each of its writes straight back at every corner.
