@@ -17,6 +17,9 @@ READ_ROW = 1
 OFFSET_SAMPLES = 40
 OFFSET_SIGMAS = 6  # the least split that the sense delay was sized for
 DOUT_LOAD = "10f"
+HOST_FLOPS = 41  # the macro testbenches clock 25 input and 16 DOUT flip-flops from the pin's buffer
+CELL_SETTLE = 1e-9  # the header, footer and cells settle from uic before the replayed wordline
+CELL_MARGIN = 0.1e-9
 CONTROL_EDGE = 10e-9  # the supplies, precharge and header settle from uic before the edge
 CONTROL_STOP = 14e-9
 # LE is a comparison operator in ngspice expressions, so the latch enables are named len and lenb.
@@ -94,6 +97,21 @@ def rowdecs():
     return lines
 
 
+def periphery(wordlines, douts):
+    """Header and footer as the core has them, awake, so the block runs see VDDP and VGND as in
+    the macro and not as ideal rails."""
+    return ["vsleep sleep_act 0 0",
+            "xhdr vdd vddp sleep_act clamp " + " ".join(reversed(wordlines))
+            + "\n+ " + " ".join(reversed(douts)) + " 0 vdd haspr_header",
+            "xftr vgnd sleep_act vdd 0 haspr_footer",
+            "cvgnd vgnd 0 7.2f",
+            "cvddp vddp 0 19f"]
+
+
+def host_clock_pins():
+    return [f"xhost{index} host_q{index} clk 0 vdd vdd 0 sg13g2_dfrbpq_1" for index in range(HOST_FLOPS)]
+
+
 def address_levels(row):
     lines = []
     for bit in range(4):
@@ -112,19 +130,17 @@ def control_deck(header, cells, vdd):
         f"vclk clk_src 0 pwl(0 0 {CONTROL_EDGE:.4g} 0 {CONTROL_EDGE + 100e-12:.4g} {{vdd}})",
         "xclk clk clk_src vdd 0 sg13g2_buf_8",
         "cclk clk 0 10f",
+        *host_clock_pins(),
         "",
         "* LATCHED READ OF ONE ROW",
         "vce ce_l 0 {vdd}",
         "vwe we_l 0 0",
         "vweb we_lb 0 {vdd}",
         "vclamp clamp 0 0",
-        "vsleep sleep_act 0 0",
         *address_levels(READ_ROW),
         "",
         "* BLOCK AND ITS LOADS",
-        "xhdr vdd vddp sleep_act clamp " + " ".join(f"wl{row}" for row in reversed(range(ROWS)))
-        + "\n+ " + " ".join(f"dout{bit}" for bit in reversed(range(COLUMNS))) + " 0 vdd haspr_header",
-        "xftr vgnd sleep_act vdd 0 haspr_footer",
+        *periphery([f"wl{row}" for row in range(ROWS)], [f"dout{bit}" for bit in range(COLUMNS)]),
         "xtim clk ce_l we_l we_lb clamp len lenb pre_n wlen sae iso ole oleb wden vddp vdd 0 haspr_timing",
         *rowdecs(),
         *[column_instance(f"xcol{column}", column) for column in range(COLUMNS)],
@@ -132,13 +148,12 @@ def control_deck(header, cells, vdd):
         *[f"xl{index} 0 vddp len lenb latch_q{index} latch_qb{index} vddp vdd 0 haspr_latch" for index in range(6)],
         "cwlen wlen 0 5.3f",
         *[f"c{name}{bit} {name}{bit} 0 5.3f" for name in ("a", "ab") for bit in range(4)],
-        "cvgnd vgnd 0 7.2f",
-        "cvddp vddp 0 19f",
         *array_preload(vdd),
         "",
         # uic from the preload, because a DC solution of sixteen columns costs more than the run
         f".tran 10p {CONTROL_STOP:.3g} uic",
         ".control",
+        "save " + " ".join(f"v({name})" for name in REPLAY) + f" v(clk) v(xtim.acc) v(wl{READ_ROW})",
         "run",
         "wrdata control.dat " + " ".join(f"v({name})" for name in REPLAY),
         f"wrdata edges.dat v(clk) v(xtim.acc) v(sae) v(wl{READ_ROW}) v(pre_n)",
@@ -195,64 +210,123 @@ def replay_sources(waves, start, stride=4):
     return lines
 
 
-# CELL READ CURRENT
+# CELL READ CHARGE
 
-def cell_deck(header, cells, vdd):
-    lines = preamble("* Model block: read current of one cell into a precharged bitline", header, cells)
-    lines += ["vdd vdd 0 {vdd}", "vddp vddp 0 {vdd}", "vgnd vgnd 0 0",
+def read_bits():
+    return [checkerboard(READ_ROW) >> column & 1 for column in range(COLUMNS)]
+
+
+def wordline_source(rows, start, stop, index=4):
+    """The control run's read wordline from start to stop, moved to begin at CELL_SETTLE."""
+    kept = [(row[0], row[index]) for row in rows if start <= row[0] <= stop]
+    if len(kept) < 2:
+        raise ModelBenchError("the control run has too few wordline points between the access pulse and SAE")
+    text = " ".join(f"{time - start + CELL_SETTLE:.6e} {value:.5g}" for time, value in kept)
+    return f"vwl wl_read 0 pwl(0 {kept[0][1]:.5g} {text})"
+
+
+def cell_deck(header, cells, vdd, wordline, stop):
+    lines = preamble("* Model block: charge that the read cells take from the held bitlines as the wordline rises",
+                     header, cells)
+    wordlines = ["wl_read" if row == READ_ROW else "0" for row in range(ROWS)]
+    lines += ["vdd vdd 0 {vdd}",
               "vpre pre_n 0 {vdd}", "vsae sae 0 0", "viso iso 0 0", "vole ole 0 0", "voleb oleb 0 {vdd}",
               "vclamp clamp 0 0", "vwden wden 0 0", "vlen len 0 0", "vlenb lenb 0 {vdd}",
-              "vwl wl_read 0 pwl(0 0 100p 0 200p {vdd})"]
-    # Row 1 stores 0 in one column and 1 in the other, so each bitline of the pair is the one
-    # that a cell pulls down. A transient from the stored state, because a DC solution of a cell
-    # with its wordline up and both bitlines at VDD fell onto the metastable point at sf.
-    for column, bit in ((0, 0), (1, 1)):
-        wordlines = " ".join("wl_read" if row == READ_ROW else "0" for row in range(ROWS))
-        lines.append(f"xcol{column} {wordlines}\n+ pre_n sae iso ole oleb clamp wden len lenb 0 dout{column} vdd vddp vgnd 0 haspr_column")
+              wordline,
+              *periphery(wordlines, [f"dout{column}" for column in range(COLUMNS)])]
+    for column in range(COLUMNS):
+        lines.append(f"xcol{column} {' '.join(wordlines)}\n"
+                     f"+ pre_n sae iso ole oleb clamp wden len lenb 0 dout{column} vdd vddp vgnd 0 haspr_column")
         lines.append(f"vbl{column} xcol{column}.bl 0 {{vdd}}")
         lines.append(f"vblb{column} xcol{column}.blb 0 {{vdd}}")
         lines.append(f"cdout{column} dout{column} 0 {DOUT_LOAD}")
-        for row in range(ROWS):
-            value = bit if row == READ_ROW else checkerboard(row) >> column & 1
-            lines.append(storage_ic(f"xcol{column}", row, value, vdd))
+    lines += array_preload(vdd)
+    lines.append(".ic v(vddp)={vdd}")
+
+    # A transient from the stored state, because a DC solution of a cell with its wordline up and
+    # both bitlines at VDD fell onto the metastable point at sf.
+    bits = read_bits()
+    high, low = bits.index(1), bits.index(0)
+    currents = " ".join(f"i(vbl{column}) i(vblb{column})" for column in range(COLUMNS))
     lines += [
-        ".tran 5p 1n uic",
+        f".tran 5p {stop:.6e} uic",
         ".control",
+        "save " + " ".join(f"vbl{column}#branch vblb{column}#branch" for column in range(COLUMNS))
+        + f" v(xcol{high}.q{READ_ROW}) v(xcol{low}.q{READ_ROW})",
         "run",
-        "meas tran i_zero avg i(vbl0) from=0.8n to=1n",
-        "meas tran i_one avg i(vblb1) from=0.8n to=1n",
-        "let i_zero_ua = -i_zero * 1e6",
-        "let i_one_ua = -i_one * 1e6",
-        "let q_low = v(xcol0.q1)[length(v(xcol0.q1)) - 1]",
-        "let q_high = v(xcol0.qb1)[length(v(xcol0.qb1)) - 1]",
-        "print i_zero_ua i_one_ua q_low q_high",
+        f"wrdata cell.dat {currents}",
+        f"let q_high = v(xcol{high}.q{READ_ROW})[length(v(xcol{high}.q{READ_ROW})) - 1]",
+        f"let q_low = v(xcol{low}.q{READ_ROW})[length(v(xcol{low}.q{READ_ROW})) - 1]",
+        "print q_low q_high",
         ".endc",
         ".end",
     ]
     return "\n".join(lines).replace("{vdd}", f"{vdd:g}") + "\n"
 
 
+def integral(rows, index, start, stop):
+    """Trapezoidal integral of column index over [start, stop], both ends interpolated."""
+    if not rows or not rows[0][0] <= start < stop <= rows[-1][0]:
+        raise ModelBenchError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
+    total = 0.0
+    for previous, current in zip(rows, rows[1:]):
+        left, right = max(previous[0], start), min(current[0], stop)
+        if right <= left:
+            continue
+        span = current[0] - previous[0]
+        slope = (current[index] - previous[index]) / span
+        at_left = previous[index] + slope * (left - previous[0])
+        at_right = previous[index] + slope * (right - previous[0])
+        total += 0.5 * (at_left + at_right) * (right - left)
+    return total
+
+
+def split_charge_fc(rows, bits, start, stop):
+    """The least charge over the columns, in fC, that the read cell takes from its low bitline
+    beyond what leaves the high one. Rows hold time, then the currents of each column's BL and BLB
+    sources, which are negative while a source feeds its bitline."""
+    if len(rows[0]) != 1 + 2 * len(bits):
+        raise ModelBenchError(f"expected the currents of {len(bits)} columns, found {(len(rows[0]) - 1) / 2:g}")
+    charges = []
+    for column, bit in enumerate(bits):
+        bl = integral(rows, 1 + 2 * column, start, stop)
+        blb = integral(rows, 2 + 2 * column, start, stop)
+        low, high = (blb, bl) if bit else (bl, blb)
+        charges.append((high - low) * 1e15)
+    return min(charges)
+
+
 # SENSE AMPLIFIER AND OUTPUT
 
 def sense_deck(header, cells, vdd, waves, start, split, low_side, dout_start):
-    lines = preamble("* Model block: sense amplifier resolving a given split, output latch and driver", header, cells)
-    lines += ["vdd vdd 0 {vdd}", "vddp vddp 0 {vdd}", "vgnd vgnd 0 0", "vclamp clamp 0 0",
+    """Every column resolves the split at once behind the header, as in a read of the checkerboard,
+    and the run reads column 0. Odd columns take the other side and the other starting level, so
+    every DOUT toggles together or none does."""
+    lines = preamble("* Model block: sense amplifiers resolving a given split, output latches and drivers", header, cells)
+    lines += ["vdd vdd 0 {vdd}", "vclamp clamp 0 0",
               *replay_sources(waves, start),
-              column_instance("xcol", 0, wordlines="", dout="dout"),
-              "xload dout_q clk_low dout 0 vdd 0 sg13g2_dfrbpq_1",
-              "vclkl clk_low 0 0",
-              f"cdout dout 0 {DOUT_LOAD}"]
+              *periphery(["0"] * ROWS, [f"dout{column}" for column in range(COLUMNS)]),
+              "vclkl clk_low 0 0"]
     high = f"{vdd:.6g}"
     low = f"{vdd - split:.6g}"
-    bl, blb = (low, high) if low_side == "bl" else (high, low)
-    # The output latch's own nodes set where DOUT starts; an .ic on DOUT alone is undone by the latch.
-    held = f"v(xcol.xsa_ol)={dout_start * vdd:.4g} v(xcol.xsa_oln)={(1 - dout_start) * vdd:.4g}"
-    lines.append(f".ic v(xcol.bl)={bl} v(xcol.blb)={blb} {held}")
+    levels = []
+    for column in range(COLUMNS):
+        side = low_side if column % 2 == 0 else {"bl": "blb", "blb": "bl"}[low_side]
+        level = dout_start if column % 2 == 0 else 1 - dout_start
+        bl, blb = (low, high) if side == "bl" else (high, low)
+        lines += [column_instance(f"xcol{column}", column, wordlines=""),
+                  f"xload{column} dout_q{column} clk_low dout{column} 0 vdd 0 sg13g2_dfrbpq_1",
+                  f"cdout{column} dout{column} 0 {DOUT_LOAD}"]
+        # The output latch's own nodes set where DOUT starts; an .ic on DOUT alone is undone by the latch.
+        levels.append(f".ic v(xcol{column}.bl)={bl} v(xcol{column}.blb)={blb}"
+                      f" v(xcol{column}.xsa_ol)={level * vdd:.4g} v(xcol{column}.xsa_oln)={(1 - level) * vdd:.4g}")
+    lines += levels
     lines += [
         ".tran 2p 3n",
         ".control",
+        "save v(sae) v(xcol0.xsa_sat) v(xcol0.xsa_sab) v(dout0)",
         "run",
-        "wrdata sense.dat v(sae) v(xcol.xsa_sat) v(xcol.xsa_sab) v(dout)",
+        "wrdata sense.dat v(sae) v(xcol0.xsa_sat) v(xcol0.xsa_sab) v(dout0)",
         ".endc",
         ".end",
     ]
@@ -491,20 +565,36 @@ def characterise(header, cells, run_dir, corner, process, temp, vdd, log):
 
     # Timing chain, decoder and wordline driver
     ngspice(run_dir / "control", control_deck(header, cells, vdd), ())
-    control = control_edges(read_table(run_dir / "control" / "edges.dat", 5), vdd)
+    edges = read_table(run_dir / "control" / "edges.dat", 5)
+    control = control_edges(edges, vdd)
     if control["wordline_late"]:
         log("note: the wordline never reached half the supply in the control run")
     values["T_CLOCK_PULSE_NS"] = (control["t_pulse"] - control["t_clk"]) * 1e9
     values["T_PULSE_SAE_NS"] = (control["t_sae"] - control["t_pulse"]) * 1e9
     values["T_PULSE_WORDLINE_NS"] = (control["t_wordline"] - control["t_pulse"]) * 1e9
 
-    # Cell read current, the weaker of the two sides
-    cell = ngspice(run_dir / "cell", cell_deck(header, cells, vdd), ("i_zero_ua", "i_one_ua", "q_low", "q_high"))
+    # Charge from the bitlines between the access pulse and SAE, the weakest column
+    first = control["t_pulse"] - CELL_MARGIN
+    last = control["t_sae"] + CELL_MARGIN
+    shift = CELL_SETTLE - first
+    deck = cell_deck(header, cells, vdd, wordline_source(edges, first, last), last + shift)
+    cell = ngspice(run_dir / "cell", deck, ("q_low", "q_high"))
     if not cell["q_low"] < 0.5 * vdd < cell["q_high"]:
-        raise ModelBenchError("the read cell lost its value in the cell run")
-    values["I_CELL_UA"] = min(cell["i_zero_ua"], cell["i_one_ua"])
-    if values["I_CELL_UA"] <= 0:
-        raise ModelBenchError(f"cell read current of {values['I_CELL_UA']:.4g} uA")
+        raise ModelBenchError("a read cell lost its value in the cell run")
+    charge = split_charge_fc(read_table(run_dir / "cell" / "cell.dat", 2 * COLUMNS), read_bits(),
+                             control["t_pulse"] + shift, control["t_sae"] + shift)
+    log(f"cell_charge_fc = {charge:.4g}")
+
+    # The model splits the bitlines at a steady current from the wordline's midpoint, so the
+    # charge is given to it as its mean over that time.
+    develop = max(0.0, values["T_PULSE_SAE_NS"] - values["T_PULSE_WORDLINE_NS"])
+    if develop == 0.0:
+        log("note: the wordline's midpoint comes after SAE, so the model's cell develops nothing")
+        values["I_CELL_UA"] = 0.0
+    elif charge <= 0.0:
+        raise ModelBenchError(f"the read cells took {charge:.4g} fC from their low bitlines by SAE")
+    else:
+        values["I_CELL_UA"] = charge / develop
 
     # Offset: the mean and OFFSET_SIGMAS sigmas of the amplifier on fixed-seed mismatch samples
     header_text = Path(header).read_text()
@@ -521,25 +611,27 @@ def characterise(header, cells, run_dir, corner, process, temp, vdd, log):
     values["_offset"] = (mean, sigma)
 
     # Sense amplifier and output, resolving the split that the model predicts
-    develop = max(0.0, values["T_PULSE_SAE_NS"] - values["T_PULSE_WORDLINE_NS"])
     split_v = min(vdd, values["I_CELL_UA"] * develop / values["C_BITLINE_FF"])
     stimulus = max(split_v, values["V_OFFSET_MV"] * 1e-3)
     waves_in = read_replay(run_dir / "control" / "control.dat")
     start = control["t_precharge_off"] + 20e-12
     if start >= control["t_sae"]:
         raise ModelBenchError("precharge is still on when SAE rises")
-    resolve, output = [], []
-    for side in ("bl", "blb"):
-        for dout_start in (0, 1):
-            folder = run_dir / "sense" / f"{side}_low_dout_{dout_start}"
-            ngspice(folder, sense_deck(header, cells, vdd, waves_in, start, stimulus, side, dout_start), ())
-            rows = read_table(folder / "sense.dat", 4)
-            sae, resolved, dout = sense_timing(rows, vdd)
-            if dout is not None:
-                resolve.append(resolved - sae)
-                output.append(dout - resolved)
-    if len(resolve) != 2:
-        raise ModelBenchError(f"DOUT toggled in {len(resolve)} of the four sense runs, where two were expected")
+
+    def sense(side, dout_start):
+        folder = run_dir / "sense" / f"{side}_low_dout_{dout_start}"
+        ngspice(folder, sense_deck(header, cells, vdd, waves_in, start, stimulus, side, dout_start), ())
+        sae, resolved, dout = sense_timing(read_table(folder / "sense.dat", 4), vdd)
+        return None if dout is None else (resolved - sae, dout - resolved)
+
+    # The run with BL low shows which level it reads, so BLB low needs only the run that toggles.
+    # Each sense run carries sixteen columns, and the two left out would cost minutes.
+    first = sense("bl", 0)
+    level = 1 if first else 0
+    timed = [first or sense("bl", 1), sense("blb", level)]
+    if None in timed:
+        raise ModelBenchError("DOUT did not toggle in a sense run where the other side's read said it would")
+    resolve, output = zip(*timed)
     values["T_RESOLVE_NS"] = max(resolve) * 1e9
     values["T_OUTPUT_NS"] = max(output) * 1e9
 

@@ -196,3 +196,88 @@ def test_access_deck_takes_the_given_header_and_cells():
     assert f".include {bench.ROOT / 'benches' / 'host.sp'}" in lines
     assert "$ROOT" not in text and "{vdd}" not in text
     assert "vmacro vddm 0 1.08" in lines
+
+
+# CELL READ CHARGE
+
+def source_rows(currents, times=None):
+    """Rows of time and then each column's BL and BLB source currents, from one current pair a
+    column held over the run; the sources feed the bitlines, so their currents are negative."""
+    times = times or [index * 0.1e-9 for index in range(21)]
+    return [[time] + [value for pair in currents for value in pair] for time in times]
+
+
+def test_integral_known_answer():
+    rows = [[0.0, 0.0], [1e-9, 10e-6], [2e-9, 10e-6]]
+    assert bench.integral(rows, 1, 0.0, 2e-9) == pytest.approx(15e-15)
+    assert bench.integral(rows, 1, 0.5e-9, 1.5e-9) == pytest.approx(8.75e-15)
+    assert bench.integral(rows, 1, 1e-9, 2e-9) == pytest.approx(10e-15)
+
+
+def test_integral_window_outside_the_run_fails():
+    rows = [[0.0, 1.0], [1e-9, 1.0]]
+    for start, stop in ((-1e-9, 0.5e-9), (0.2e-9, 2e-9), (0.5e-9, 0.5e-9), (0.6e-9, 0.4e-9)):
+        with pytest.raises(bench.ModelBenchError):
+            bench.integral(rows, 1, start, stop)
+
+
+def test_split_charge_known_answer():
+    # Column 0 stores 1, so BLB is its low side; column 1 stores 0 and pulls BL.
+    rows = source_rows([(-1e-6, -41e-6), (-60e-6, -2e-6)])
+    charge = bench.split_charge_fc(rows, [1, 0], 0.5e-9, 1.5e-9)
+    assert charge == pytest.approx(40.0)
+
+
+def test_split_charge_picks_the_weaker_column_in_either_order():
+    weak, strong = (-1e-6, -21e-6), (-1e-6, -61e-6)
+    assert bench.split_charge_fc(source_rows([weak, strong]), [1, 1], 0.0, 1e-9) == pytest.approx(20.0)
+    assert bench.split_charge_fc(source_rows([strong, weak]), [1, 1], 0.0, 1e-9) == pytest.approx(20.0)
+
+
+def test_split_charge_from_the_wrong_side_is_negative():
+    rows = source_rows([(-1e-6, -41e-6)])
+    assert bench.split_charge_fc(rows, [0], 0.0, 1e-9) == pytest.approx(-40.0)
+
+
+def test_split_charge_needs_every_column():
+    rows = source_rows([(-1e-6, -41e-6), (-60e-6, -2e-6)])
+    with pytest.raises(bench.ModelBenchError):
+        bench.split_charge_fc(rows, [1, 0, 1], 0.0, 1e-9)
+
+
+def test_wordline_source_moves_the_window():
+    rows = [[index * 0.1e-9, 0, 0, 0, min(VDD, max(0.0, (index - 12) * 0.3)), 0] for index in range(40)]
+    line = bench.wordline_source(rows, 1.0e-9, 2.0e-9)
+    assert line.startswith("vwl wl_read 0 pwl(0 0 ")
+    pairs = line[line.index("pwl(") + 4:-1].split()
+    times = [float(value) for value in pairs[0::2]]
+    values = [float(value) for value in pairs[1::2]]
+    assert times[1] == pytest.approx(bench.CELL_SETTLE)
+    assert times[-1] == pytest.approx(bench.CELL_SETTLE + 1.0e-9)
+    assert values[times.index(pytest.approx(bench.CELL_SETTLE + 0.4e-9))] == pytest.approx(0.6)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_wordline_source_without_points_fails():
+    rows = [[index * 1e-9, 0, 0, 0, 0, 0] for index in range(3)]
+    with pytest.raises(bench.ModelBenchError):
+        bench.wordline_source(rows, 0.2e-9, 0.8e-9)
+
+
+def test_cell_deck_holds_every_bitline_behind_the_header():
+    text = bench.cell_deck("/run/header.spice", "/run/cells.spice", 1.08, "vwl wl_read 0 pwl(0 0 1n 1.08)", 2e-9)
+    lines = text.splitlines()
+    assert not any(line.startswith(("vddp ", "vgnd ")) for line in lines)
+    assert "haspr_header" in text and "haspr_footer" in text
+    for column in range(bench.COLUMNS):
+        assert f"vbl{column} xcol{column}.bl 0 1.08" in text
+        assert f"vblb{column} xcol{column}.blb 0 1.08" in text
+    save = text.index("\nsave ")
+    assert save < text.index("\nrun\n")
+    assert "{vdd}" not in text
+
+
+def test_control_deck_loads_the_clock_as_the_macro_bench():
+    text = bench.control_deck("/run/header.spice", "/run/cells.spice", 1.2)
+    assert sum(" clk 0 vdd vdd 0 sg13g2_dfrbpq_1" in line for line in text.splitlines()) == 41
+    assert "haspr_header" in text and not any(line.startswith("vddp ") for line in text.splitlines())
