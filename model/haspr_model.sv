@@ -2,22 +2,22 @@
 
 // Real-number behavioural model of the Haspr macro around its RTL sequencer.
 module haspr_model #(
-  // Defaults: the model bench at tt_1p20V_25C (signoff sim signoff/haspr.toml model); each names its block run
+  // Defaults: the model bench at tt_1p20V_25C on commit bb3f811 (python3 -m haspr.model_defaults); each names its block run
   parameter real VDD_V               = 1.2,
-  parameter real T_CLOCK_PULSE_NS    = 0.2293,  // control run: CLK to the access pulse
+  parameter real T_CLOCK_PULSE_NS    = 0.2685,  // control run: CLK to the access pulse
   parameter real T_PULSE_SAE_NS      = 0.4799,  // control run: access pulse to SAE, the sense chain
   parameter real T_PULSE_WORDLINE_NS = 0.3409,  // control run: access pulse to the wordline, decoder and driver
-  parameter real T_RESOLVE_NS        = 0.0787,  // sense runs: SAE to the falling sense node
-  parameter real T_OUTPUT_NS         = 0.4908,  // sense runs: sense node to DOUT, output latch and driver
-  parameter real I_CELL_UA           = 11.31,   // cell run: read current into a precharged bitline
+  parameter real T_RESOLVE_NS        = 0.0566,  // sense runs: SAE to the falling sense node
+  parameter real T_OUTPUT_NS         = 0.5194,  // sense runs: sense node to DOUT, output latch and driver
+  parameter real I_CELL_UA           = 41.13,   // cell run: bitline charge by SAE over the develop time
   parameter real C_BITLINE_FF        = 18.27,   // depletion-law module: bitline and sense node
-  parameter real V_OFFSET_MV         = 77.18,   // offset runs: mean and six sigma of 40 samples
+  parameter real V_OFFSET_MV         = 111.8,   // offset runs: mean and six sigma of 40 samples
   parameter real V_GROUND_SLEEP_MV   = 241.2,   // sleep run: VGND settled, footer against array leakage
-  parameter real I_ARRAY_NA          = 3.205,   // sleep run
-  parameter real I_HEADER_NA         = 0.983,   // sleep run
-  parameter real I_CLAMP_NA          = 0.058,   // sleep run
-  parameter real I_SEQUENCER_NA      = 2.544,   // sequencer run
-  parameter real I_PINS_NA           = 0.110    // sleep run
+  parameter real I_ARRAY_NA          = 4.609,   // sleep run
+  parameter real I_HEADER_NA         = 1.181,   // sleep run
+  parameter real I_CLAMP_NA          = 0.05835, // sleep run
+  parameter real I_SEQUENCER_NA      = 2.273,   // sequencer run
+  parameter real I_PINS_NA           = 0.06283  // sleep run
 ) (
   input  logic        CLK,
   input  logic        RST_N,
