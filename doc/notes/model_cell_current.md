@@ -26,3 +26,7 @@ The model's split at SAE is then 465 mV at tt and 296 mV at sf, against 101 to 1
 the mean and six sigma of the sense amplifier's offset. It is larger than the split that the
 access testbench measures at SAE (about 350 mV at tt), because the model counts the full cell
 current from the wordline's midpoint, while the wordline is still rising there.
+
+The cell run now replays the control run's wordline and integrates the charge up to SAE, which
+brings the model's split to 313 mV at tt and 178 mV at sf (the note "Model bench: the model was
+4.5 to 5.9 percent fast").
