@@ -2,7 +2,7 @@
 
 // Real-number behavioural model of the Haspr macro around its RTL sequencer.
 module haspr_model #(
-  // Defaults: the model bench at tt_1p20V_25C on commit bb3f811 (python3 -m haspr.model_defaults); each names its block run
+  // Defaults: the model bench at tt_1p20V_25C on commit ade1ee2 (python3 -m haspr.model_defaults); each names its block run
   parameter real VDD_V               = 1.2,
   parameter real T_CLOCK_PULSE_NS    = 0.2685,  // control run: CLK to the access pulse
   parameter real T_PULSE_SAE_NS      = 0.4799,  // control run: access pulse to SAE, the sense chain

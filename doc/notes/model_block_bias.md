@@ -51,8 +51,8 @@ The block runs did not see the macro's supplies and loads:
 
 ## Result
 
-The same command on the changed bench (tt and sf at commit bb3f811, the others at 3108914 and
-0ab5e64, which change only the model's defaults and a time-out):
+The same command on the changed bench (tt and sf at commit ade1ee2, the others at 21107ee and
+c7d9eb8, which change only the model's defaults and a time-out):
 
 | Corner | Model (ns) | Transistors (ns) | Error | Model's split at SAE (mV) |
 |---|---|---|---|---|

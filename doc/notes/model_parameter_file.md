@@ -32,10 +32,10 @@ its placeholder values. The bench that writes the file must check that it names 
 ## Defaults
 
 The defaults in `model/haspr_model.sv` are used wherever no parameter file is given, for example
-by the sequencer's bench. Until commit bb3f811 they were labelled as the typical model bench but
+by the sequencer's bench. Until commit ade1ee2 they were labelled as the typical model bench but
 came from an early run that was not kept (a cell current of 11.31 uA from the DC cell run, where
 the transient cell run gave 61.2 uA). They are now written by `python3 -m haspr.model_defaults`
 from a named run's parameter file, and the comment above them names the corner and commit. The
 present values are from `signoff sim signoff/haspr.toml model --corner tt_1p20V_25C` at commit
-bb3f811 (model bench on the extracted column), the first run with the block runs behind the
+ade1ee2 (model bench on the extracted column), the first run with the block runs behind the
 header.
