@@ -126,11 +126,11 @@ complementary words on the macro with sixteen extracted columns), and compares t
 
 | Parameter | Block run |
 |---|---|
-| clock-to-pulse, pulse-to-SAE, pulse-to-wordline | clock buffer, timing block, row decoders and wordline drivers on sixteen extracted columns, one read |
-| cell current | one extracted column, wordline up, bitlines held at VDD, transient from the stored value |
+| clock-to-pulse, pulse-to-SAE, pulse-to-wordline | clock buffer with the clock pins of the testbenches' 41 host flip-flops, timing block, row decoders and wordline drivers on sixteen extracted columns behind the header and footer, one read |
+| cell current | sixteen extracted columns behind the header and footer, the control run's wordline replayed, bitlines held at VDD; the weakest column's charge from the access pulse to SAE over the develop time |
 | bitline capacitance | the depletion-law module on the extracted column at the precharge bias |
 | offset | the schematic sense amplifier, 40 fixed-seed mismatch samples, bisection on the split |
-| resolve, output | one extracted column with the model's split on its bitlines, SAE, isolation and the latch enables replayed from the control run, DOUT loaded by a kit flip-flop and 10 fF |
+| resolve, output | sixteen extracted columns behind the header with the model's split on their bitlines, SAE, isolation and the latch enables replayed from the control run, each DOUT loaded by a kit flip-flop and 10 fF |
 | VGND, array, header, clamp and pin currents | the core in sleep, DC, with the switched periphery held at 0 V |
 | sequencer current | the Yosys netlist of the sequencer clocked into sleep |
 
@@ -201,7 +201,9 @@ The module leaves out the gates on the bitline and the sense node (four of them)
 Both plots are model figures from `make sweeps`, which runs the model bench's block runs and the
 model at every corner, over VDD at the corner's own temperature and over temperature at its own
 VDD (35 runs at 29 distinct points, tables in `doc/sweeps/`, with the Yosys netlist of the sequencer). The run was
-started at commit 8501112. Its point at fs and 1.32 V stopped on the sense run's measurement and
+started at commit 8501112, before the block runs were moved behind the header with the clock's
+full load, so the sweeps show the model as it was then, 4.5 to 5.9% fast at the five corners
+(the note on the model's bias). Its point at fs and 1.32 V stopped on the sense run's measurement and
 was rerun after the fix at commit 9beb811 (the note on the model's sense run past half the
 supply). No read is flagged as failed at any point.
 
