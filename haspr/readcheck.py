@@ -6,7 +6,9 @@ within the period. Access time is taken from the macro's CLK pin to the last DOU
 The first read after a sleep is also timed from its release edge, which gives the wake time. Its
 bits are timed from the low level that the clamps hold DOUT at, whatever was read before.
 Every sleep must end with VGND settled: its drift over the last fifth of the sleep, scaled to a
-rate, must stay below SETTLED_V_PER_S, or the run is refused.
+rate, must stay below SETTLED_V_PER_S, or the run is refused. A sleep that the program marks
+"settled": false (the start-up testbench's short sleep, which tests the power modes and not
+retention) is left out of that rule.
 """
 import argparse
 import json
@@ -77,10 +79,14 @@ def check(program, time, traces, vdd):
                 wake_ns=None if wake is None else wake * 1e9)
 
 
+def settling_sleeps(program):
+    return [sleep for sleep in program.get("sleeps", []) if sleep.get("settled", True)]
+
+
 def settled_vgnd(program, time, vgnd):
     """VGND at the end of each sleep, in mV, and whether every sleep had settled."""
     levels, settled = [], True
-    for sleep in program.get("sleeps", []):
+    for sleep in settling_sleeps(program):
         start, stop = sleep["start"], sleep["stop"]
         tail = start + 0.8 * (stop - start)
         end = waves.value_at(time, vgnd, stop)
@@ -103,7 +109,7 @@ def main(argv=None):
         time, traces = waves.read_wrdata(args.table, trace_names())
         result = check(program, time, traces, args.vdd)
         levels, settled = None, True
-        if program.get("sleeps"):
+        if settling_sleeps(program):
             if not args.vgnd:
                 raise ValueError("the program sleeps, so --vgnd is needed")
             vtime, vtrace = waves.read_wrdata(args.vgnd, ["vgnd"])

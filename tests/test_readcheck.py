@@ -187,3 +187,42 @@ def test_sleeping_program_without_vgnd_fails(tmp_path, capsys):
     data["sleeps"] = [dict(start=1e-9, stop=2e-9)]
     program.write_text(json.dumps(data))
     assert readcheck.main([str(program), str(table), "--vdd", "1.2"]) == 2
+
+
+def test_short_sleep_needs_no_vgnd(tmp_path, capsys):
+    program, table = make_run(tmp_path, [0xFFFF], [[1e-9] * 16])
+    data = json.loads(program.read_text())
+    data["sleeps"] = [dict(start=1e-9, stop=2e-9, settled=False)]
+    program.write_text(json.dumps(data))
+    status, figures = run(capsys, program, table)
+    assert status == 0
+    assert figures["errors"] == "0"
+    assert "vgnd_wake_mv" not in figures
+
+
+@pytest.mark.parametrize("order", [(True, False), (False, True)])
+def test_only_settling_sleeps_are_judged(tmp_path, order):
+    # VGND still climbs at 1 kV/s through the short sleep and is flat through the long one.
+    time = np.linspace(0, 1.2e-3, 12001)
+    vgnd = np.where(time < 1e-5, 0.01 + 1e3 * time, 0.3)
+    path = tmp_path / "vgnd.dat"
+    np.savetxt(path, np.column_stack([time, vgnd]))
+    short = dict(start=1e-6, stop=9e-6, settled=False)
+    long = dict(start=1e-5, stop=1e-3)
+    sleeps = [short, long] if order[0] else [long, short]
+    _, traces = waves.read_wrdata(path, ["vgnd"])
+    levels, ok = readcheck.settled_vgnd(dict(sleeps=sleeps), time, traces["vgnd"])
+    assert ok is True
+    assert levels == pytest.approx([300.0], abs=0.01)
+    # The same short sleep marked as settling is refused.
+    del short["settled"]
+    levels, ok = readcheck.settled_vgnd(dict(sleeps=sleeps), time, traces["vgnd"])
+    assert ok is False
+
+
+def test_one_settling_sleep_still_needs_vgnd(tmp_path):
+    program, table = make_run(tmp_path, [0xFFFF], [[1e-9] * 16])
+    data = json.loads(program.read_text())
+    data["sleeps"] = [dict(start=1e-9, stop=2e-9, settled=False), dict(start=3e-9, stop=4e-9)]
+    program.write_text(json.dumps(data))
+    assert readcheck.main([str(program), str(table), "--vdd", "1.2"]) == 2
