@@ -1,4 +1,4 @@
-* Haspr start-up testbench: supply ramp with reset held, writes and reads, a one-edge SLEEP pulse, reads again
+* Haspr start-up testbench: supply ramp with reset held, sleep before the first access, wake, writes and reads, a one-edge SLEEP pulse, reads again
 
 .include build/xschem/haspr_bitcell.spice
 .include spice/haspr_column.sp
@@ -17,12 +17,13 @@ xmacro clk rst_n sleep ce we addr0 addr1 addr2 addr3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + ready vddm 0 haspr_macro
 
-.tran 1n 390n 0 100p
+.tran 1n 1510n 0 100p
 * trtol 7 in place of the 1 that the host's d_source sets, with TMAX 100 ps: this testbench
 * checks data and the wake time, and only the bounded step carried it through the supply ramp
 * at every corner (the notes on the host's truncation tolerance and on start-up convergence).
 .control
 set xtrtol=7
+save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 run
 wrdata startup.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc

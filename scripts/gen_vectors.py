@@ -14,6 +14,7 @@ SIGNALS = ["CLK", "RST_N", "SLEEP", "CE", "WE", "ADDR0", "ADDR1", "ADDR2", "ADDR
 APPROACH = (1e-6, 100e-9, 10e-9, 1e-9)
 PACE_FIRST = 100e-9  # solver pacing through a stopped clock: 100 ns steps for the first 10 us,
 PACE_RATIO = 1.01    # then 1% of the time since the last edge
+STARTUP_SLEEP = 1e-6
 
 
 def checkerboard(row):
@@ -33,9 +34,9 @@ class Program:
         self.first_edge = first_edge
 
     def op(self, reset=False, sleep=0, ce=0, we=0, address=0, data=0, served=True, gap_after=0.0,
-           release=False):
+           release=False, settle=True):
         self.ops.append(dict(reset=reset, sleep=sleep, ce=ce, we=we, address=address, data=data,
-                             served=served, gap_after=gap_after, release=release))
+                             served=served, gap_after=gap_after, release=release, settle=settle))
 
     def reset(self, edges=3):
         for _ in range(edges):
@@ -52,13 +53,14 @@ class Program:
         for _ in range(edges):
             self.op()
 
-    def sleep(self, duration, release_address=0):
+    def sleep(self, duration, release_address=0, settle=True):
         # Edge n samples SLEEP, n+1 completes entry and the clock stops low. CE stays high
         # on the release edge m and on m+1, which must both be ignored. The pins sit high
         # through the sleep (the values the host launched at n+1), so any path from a pin into
-        # the unpowered periphery draws current.
+        # the unpowered periphery draws current. A sleep with settle False is too short for
+        # VGND to settle, and the readcheck does not ask it to.
         self.op(sleep=1)
-        self.op(sleep=1, gap_after=duration)
+        self.op(sleep=1, gap_after=duration, settle=settle)
         self.op(ce=1, we=0, address=0xF, data=0xFFFF, served=False, release=True)
         self.op(ce=1, address=release_address, served=False)
 
@@ -166,12 +168,16 @@ class Program:
         for index, op in enumerate(self.ops):
             if op["gap_after"]:
                 sleeps.append(dict(start=edges[index], stop=edges[index + 1]))
+                if not op["settle"]:
+                    sleeps[-1]["settled"] = False
             if op["release"]:
                 release = edges[index]
             if op["reset"] or not op["ce"] or not op["served"]:
                 continue
             if op["we"]:
                 memory[op["address"]] = op["data"]
+                # A write was the first access after the release, so no read gives a wake figure.
+                release = None
             else:
                 sample = edges[index + 1] + PERIOD / 4 if index + 1 < len(edges) else edges[index] + 1.25 * PERIOD
                 reads.append(dict(edge=edges[index], sample=sample, release=release,
@@ -269,11 +275,17 @@ def model_program():
     return program
 
 
-def startup_program():
+def startup_program(sleep=STARTUP_SLEEP):
+    # Sleep straight after reset, before any access, so the periphery collapses from its
+    # power-up state. Rows 8 and 9 hold complements, so every DOUT bit rises and falls on the
+    # reads 8, 9 and 6.
     program = Program()
     program.reset(edges=6)
+    program.sleep(sleep, settle=False)
     program.write(9, 0xA5C3)
+    program.write(8, 0x5A3C)
     program.write(6, 0x5A3C)
+    program.read(8)
     program.read(9)
     program.read(6)
     # A one-edge SLEEP pulse, then both words read back: a write on an edge that must be

@@ -106,3 +106,33 @@ def test_clock_source_rises_through_half_supply_at_each_edge():
     edges = program.edge_times()
     assert len(rises) == len(edges) + 1
     assert all(abs(rise - edge) < 1e-12 for rise, edge in zip(rises, edges))
+
+
+def test_startup_sleeps_before_its_first_access():
+    program = gen_vectors.startup_program()
+    first_access = next(index for index, op in enumerate(program.ops) if op["ce"])
+    entry = next(index for index, op in enumerate(program.ops) if op["sleep"])
+    assert entry < first_access
+    assert not any(op["ce"] for op in program.ops[:entry])
+    reads, sleeps = program.expected()
+    edges = program.edge_times()
+    assert sleeps == [dict(start=edges[entry + 1], stop=edges[entry + 2], settled=False)]
+    assert sleeps[0]["stop"] - sleeps[0]["start"] >= gen_vectors.STARTUP_SLEEP
+    # The writes after the wake are served, so the first read is no wake read.
+    assert reads[0]["release"] is None
+    words = [read["word"] for read in reads[:3]]
+    assert words[0] ^ words[1] == 0xFFFF and words[1] ^ words[2] == 0xFFFF
+
+
+def test_a_write_after_the_release_ends_the_wake_read():
+    program = gen_vectors.Program()
+    program.reset()
+    program.sleep(1e-6)
+    program.read(2)
+    program.sleep(1e-6, settle=False)
+    program.write(2, 0x1234)
+    program.read(2)
+    reads, sleeps = program.expected()
+    assert reads[0]["release"] is not None
+    assert reads[1]["release"] is None
+    assert "settled" not in sleeps[0] and sleeps[1]["settled"] is False
