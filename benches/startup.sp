@@ -10,7 +10,12 @@
 .option method=gear klu
 
 * MACRO
-* The macro's supply ramps from zero over 100 ns while the host holds reset low.
+* The macro's supply ramps from zero over 100 ns while the host holds reset low. The macro then
+* sleeps before its first access, for 1 us from 170 ns. That is short because every step is
+* held to 100 ps, and a microsecond of sleep costs about 14 CPU minutes. At tt it covers the
+* part of the collapse that a run can reach: VDDP falls to 0.85 V within 3 ns of the clock's
+* fall, as the timing block and the input latches switch and draw their charge from the floating
+* rail, and then drifts by only 3 mV in the rest of the sleep.
 vmacro vddm 0 pwl(0 0 5n 0 105n {vdd})
 xmacro clk rst_n sleep ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
@@ -19,7 +24,7 @@ xmacro clk rst_n sleep ce we addr0 addr1 addr2 addr3
 
 .tran 1n 1510n 0 100p
 * trtol 7 in place of the 1 that the host's d_source sets, with TMAX 100 ps: this testbench
-* checks data and the wake time, and only the bounded step carried it through the supply ramp
+* checks data, and only the bounded step carried it through the supply ramp
 * at every corner (the notes on the host's truncation tolerance and on start-up convergence).
 .control
 set xtrtol=7
