@@ -79,3 +79,24 @@ host's truncation tolerance); it has no shunt, and its host stays on the steady 
 The PWL-driven version of the third attempt was not kept (see the note on the PWL-driven
 testbenches). The committed start-up testbench drives the pins from the host with the bounded
 step of the fourth attempt, and the CI run in the README gives its figures at each corner.
+
+## Stop after a clock edge at sf, with the sleep before the first access
+
+After the program gained a 1 us sleep before its first access and five more edges (clone
+h_startup, commit 7e9482c), `signoff sim signoff/haspr.toml startup --corner sf_1p08V_m20C`
+(extracted columns) stopped with "timestep too small" at 1331.1 ns, 1.1 ns after the edge that
+reads row 6, with trouble at `xhost.xclk.net1`. The ramp, the sleep and the wake had passed, and
+tt, ss, ff and fs ran to the end with every word correct. Runs at sf, the first through the
+configuration and the others through a scratch copy of it with the tolerance changed:
+
+| Change | Result |
+|---|---|
+| none (trtol 7, TMAX 100 ps) | stops at 1331.1 ns, 20.6 min of CPU |
+| trtol 3 | stops at 1291.1 ns, 1.1 ns after the edge that reads row 8, 18.3 min |
+| trtol 5 | runs, 0 errors in 5 reads, access 1.77 ns, 22.7 min |
+
+The stop moves with the tolerance, as the stops after clock edges did in the PWL-driven
+testbenches, so we read it as the same solver failure and not as a start-up problem. Its cause
+is not found. The committed deck keeps trtol 7, because trtol 5 has been run at sf alone; with
+it the other four corners must be run again before it is kept.
+
