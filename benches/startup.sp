@@ -11,23 +11,23 @@
 
 * MACRO
 * The macro's supply ramps from zero over 100 ns while the host holds reset low. The macro then
-* sleeps before its first access, for 1 us from 170 ns. That is short because every step is
-* held to 100 ps, and a microsecond of sleep costs about 14 CPU minutes. At tt it covers the
-* part of the collapse that a run can reach: VDDP falls to 0.85 V within 3 ns of the clock's
-* fall, as the timing block and the input latches switch and draw their charge from the floating
-* rail, and then drifts by only 3 mV in the rest of the sleep.
+* sleeps for 200 ns from 170 ns, before its first access. Every step is held to 100 ps, so the
+* sleep is kept short. A 1 us sleep at tt showed VDDP falling to 0.85 V within 3 ns of the
+* clock's fall and then drifting by only 3 mV, so 200 ns reaches the same state. The periphery
+* keeps the state it powered up in, which is the case that a sleep before any access adds.
 vmacro vddm 0 pwl(0 0 5n 0 105n {vdd})
 xmacro clk rst_n sleep ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + ready vddm 0 haspr_macro
 
-.tran 1n 1510n 0 100p
-* trtol 7 in place of the 1 that the host's d_source sets, with TMAX 100 ps: this testbench
-* checks data, and only the bounded step carried it through the supply ramp
-* at every corner (the notes on the host's truncation tolerance and on start-up convergence).
+.tran 1n 710n 0 100p
+* trtol 5 in place of the 1 that the host's d_source sets, with TMAX 100 ps: only the bounded
+* step carried this testbench through the supply ramp at every corner, and at trtol 7 it stopped
+* after a clock edge at sf (the notes on the host's truncation tolerance and on start-up
+* convergence).
 .control
-set xtrtol=7
+set xtrtol=5
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 run
 wrdata startup.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

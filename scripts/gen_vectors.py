@@ -14,7 +14,7 @@ SIGNALS = ["CLK", "RST_N", "SLEEP", "CE", "WE", "ADDR0", "ADDR1", "ADDR2", "ADDR
 APPROACH = (1e-6, 100e-9, 10e-9, 1e-9)
 PACE_FIRST = 100e-9  # solver pacing through a stopped clock: 100 ns steps for the first 10 us,
 PACE_RATIO = 1.01    # then 1% of the time since the last edge
-STARTUP_SLEEP = 1e-6
+STARTUP_SLEEP = 200e-9
 
 
 def checkerboard(row):

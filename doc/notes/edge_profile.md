@@ -86,16 +86,16 @@ Whole retention runs with `signoff sim signoff/haspr.toml retention --corner COR
 (sixteen extracted columns), two at a time beside other work, timed with `/usr/bin/time -v`.
 The program in them preloads the first pattern, accesses the macro once, sleeps, reads every
 row, writes the inverse into every row, sleeps and reads every row again: 62 edges in place of
-77.
+77. None of these programs was kept, and the PWL pins were not committed.
 
-| Tree | Pins, trtol | Access before the first sleep | Corner | Result | CPU | Peak memory |
+| Program | Pins, trtol | Access before the first sleep | Corner | Result | CPU | Peak memory |
 |---|---|---|---|---|---|---|
-| clone of 00ac3a1 with PWL pins | PWL, 7 | read of row 15 | ss_1p08V_m20C | "timestep too small" at 6.00021 ms, 4,439 points | 7.3 min | 310 MB |
-| clone of 00ac3a1 with PWL pins | PWL, 3 | read of row 15 | ss_1p08V_m20C | "timestep too small" at 6.00027 ms, 5,231 points | 9.7 min | 312 MB |
-| clone of 00ac3a1 with PWL pins | PWL, 3 | read of row 15 | ff_1p32V_85C | stopped by us unfinished | 25.7 min | 312 MB |
-| 8e62068 | host, 3 | read of row 15 | ss_1p08V_m20C | "timestep too small" at 6.00021 ms, 4,846 points | 9.9 min | 372 MB |
-| 3295ff2 | host, 3 | write of row 15 with its preloaded word | ss_1p08V_m20C | "timestep too small" at 12.001 ms, 13,899 points | 34.0 min | 380 MB |
-| 3295ff2 | host, 3 | write of row 15 with its preloaded word | ff_1p32V_85C | 0 errors in 32 reads, access 0.950 ns, wake 41.03 ns, VGND 298.3 mV at wake, 15,852 points | 36.8 min | 381 MB |
+| 62 edges | PWL, 7 | read of row 15 | ss_1p08V_m20C | "timestep too small" at 6.00021 ms, 4,439 points | 7.3 min | 310 MB |
+| 62 edges | PWL, 3 | read of row 15 | ss_1p08V_m20C | "timestep too small" at 6.00027 ms, 5,231 points | 9.7 min | 312 MB |
+| 62 edges | PWL, 3 | read of row 15 | ff_1p32V_85C | stopped by us unfinished | 25.7 min | 312 MB |
+| 62 edges | host, 3 | read of row 15 | ss_1p08V_m20C | "timestep too small" at 6.00021 ms, 4,846 points | 9.9 min | 372 MB |
+| 62 edges | host, 3 | write of row 15 with its preloaded word | ss_1p08V_m20C | "timestep too small" at 12.001 ms, 13,899 points | 34.0 min | 380 MB |
+| 62 edges | host, 3 | write of row 15 with its preloaded word | ff_1p32V_85C | 0 errors in 32 reads, access 0.950 ns, wake 41.03 ns, VGND 298.3 mV at wake, 15,852 points | 36.8 min | 381 MB |
 
 Every stop lies in the first six reads after a wake (the release edges are at 6.00015 and
 12.00087 ms) and names the clock buffer's first stage, the first node of the matrix. The
@@ -112,7 +112,7 @@ Even with 62 edges it took 36.8 minutes, far over the cap.
 ## Sleep testbench
 
 The sleep testbench keeps its host and trtol 3 and saves only what its post-script and
-measures read (commit 8e62068). Its runs with `signoff sim signoff/haspr.toml sleep --corner
+measures read. Its runs with `signoff sim signoff/haspr.toml sleep --corner
 CORNER -j 1`, each of 12 edges and one 6 ms sleep:
 
 | Corner | Errors | Access | Wake | VGND at wake | Sleep current | Points | Minutes |
@@ -147,7 +147,7 @@ its 8.9 to 9.5 minutes, as expected, because the save list does not change the s
   save at most that, and a PULSE source sets the same breakpoints as the PWL one (not run).
 - The clock source paces each 6 ms sleep with about 700 points. They grow as the logarithm of
   the sleep's length, so a shorter sleep saves little: 2 ms would save about 110 points a
-  sleep, about 1 % of a run. It would not be settled either. In the two runs of 3295ff2, VGND
+  sleep, about 1 % of a run. It would not be settled either. In the two runs that wrote row 15 before the first sleep, VGND
   had settled at ff (298.3 mV, no drift after 0.5 ms), but at ss it still rose at 15 V/s over
   the last fifth of a 4 ms sleep and 4.3 V/s of a 5 ms one, against the post-script's 5 V/s,
   and 1.05 V/s at 6 ms (292.6 mV). The sleeps stay at 6 ms.
