@@ -191,10 +191,11 @@ from the first cut's CI run and from hand estimates.
        and 1). The sense chain is of minimum length, so the slip of leaving it at the editor's
        default length changes nothing, and the model-moving fault is another slip at the
        editor's default: the wordline driver's PMOS left at 0.15 um on one finger. The wordline
-       then rises after SAE, the transistors read wrong words, and the model's read-fail flag
-       is raised because its wordline delay comes from the control run.
+       then rises after SAE, and the model's read-fail flag is raised because its wordline
+       delay comes from the control run.
      - The faults check of ``signoff/haspr_column.toml`` (LVS fails with the patch), and of
-       ``signoff/haspr.toml`` (``model_read`` fails with the patch in the CI run of de2c2cf; by hand at tt and sf, 24 wrong bits and every read flagged by the model).
+       ``signoff/haspr.toml``, where the patch fails ``model_flag``, the model-only run at sf
+       (finding 26).
    * - 16
      - The sequencer's flow would run inside ``signoff run`` after the benches that need it.
      - high
@@ -237,3 +238,88 @@ from the first cut's CI run and from hand estimates.
      - Every device of the drawn column keeps its own source and drain areas.
      - ``tests/test_column_nodes.py`` fails on any extracted device with no source or drain
        area; ``bitline_capacitance`` row (module against the simulated extracted bitline).
+
+Fourth review
+-------------
+
+The fourth review read the macro as landed, with its drawn column, model, sequencer flow and
+faults. The findings entered here are those on CI time, the model and the start-up testbench.
+The others (sense margin and offset, the drawn sense amplifier, latch enables, input hold, the
+array's edge, cell area, crossings, the replica bitline, dummy cells and the wordline's fall) are
+entered when their fixes are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 26
+     - The model-moving fault was caught by the transistors, not by the model: ``model_read``
+       added the transistors' wrong words to the model's flagged reads, and the fault reran the
+       ten-minute model bench at five corners.
+     - medium
+     - A project row, ``model_flag``, on the model's own read-fail flag from the model-only run
+       at sf, where the cell is weakest against the sense chain. No transistor read counts in it.
+       The wordline-driver fault is aimed at that row. ``model_read`` keeps the transistors'
+       wrong words.
+     - The faults check. By hand at sf (``signoff sim``): 0 reads flagged on the clean tree, 3 of
+       3 with the patch, where the wordline reaches half the supply 3.46 ns after the access
+       pulse and SAE fires at 0.573 ns (the note on the model's bias).
+   * - 27
+     - The model was 4.5 to 5.9 percent fast at every corner.
+     - low
+     - The control run clocks the 41 host flip-flops' clock pins from the pin's buffer. The cell
+       and sense runs carry sixteen columns behind the header and footer. The model's cell
+       current is the weakest column's charge from the access pulse to SAE over the develop
+       time, with the control run's wordline replayed.
+     - ``model_access`` row at the five corners. By hand, one corner at a time: 1.46 to 2.35
+       percent fast (the note on the model's bias).
+   * - 30
+     - Power-up straight into sleep was not tested.
+     - medium
+     - The start-up testbench sleeps straight after reset, before any access, wakes, writes
+       three rows and reads them back, then takes its one-edge SLEEP pulse. The sleep is 200 ns,
+       because every step of this testbench is held to 100 ps. VDDP falls to 0.85 V and holds
+       there, so the periphery keeps its power-up state through the wake. A deeper collapse is
+       covered only after an access, by the sleep and retention testbenches.
+     - ``startup`` row at the five corners.
+   * - 31
+     - CI had no room left: 648 run-minutes and 107 minutes of wall time against a 120-minute
+       stop.
+     - high
+     - Every macro testbench saves only what it reads. read_mc starts its clock at 4 ns with
+       one reset edge and stops after its last word. The function testbench keeps the 36 edges
+       of its row at trtol 3, from a preload. The model's fault reruns one model-only run. The
+       retention testbench could not be cut (finding 35).
+     - The CPU table, the peak memory and the CI wall time in the README, with the misses.
+   * - 32
+     - Records contradicted the build: the README said that every macro testbench simulated the
+       routed sequencer, and the model's defaults came from a discarded run.
+     - low
+     - The README names the Yosys netlist in the macro testbenches. The model's defaults are
+       written by ``python3 -m haspr.model_defaults`` from the tt model bench at commit ade1ee2,
+       which the comment above them names.
+     - ``tests/test_model_defaults.py``; the README and the note on the model's parameter file.
+   * - 35
+     - The CI levers did not close the budget once the new work was counted.
+     - high
+     - The per-edge cost was profiled first (the note on the cost of one clock edge). The lever
+       is the truncation tolerance, which the host's XSPICE program lowers for the whole
+       circuit, but every change of the retention testbench's step history (trtol 7, PWL pins,
+       a 62-edge program) stopped at ss in a read after a wake, so retention keeps its 77 edges
+       at trtol 3. New rows that need one corner run at it (``model_flag`` at sf).
+     - The CPU table in the README, which gives the runs over the cap.
+   * - 36
+     - A PWL-driven sleep testbench would repeat a trial that had failed.
+     - high
+     - Every sleeping testbench keeps its host and accesses the macro before its first sleep.
+       The PWL-driven retention runs were measured before any saving was counted: at ss they
+       stopped after the first wake at trtol 7 and at trtol 3, and at ff the trtol 3 run was
+       stopped unfinished after 25.7 minutes, so they were not kept. The power-up-into-sleep case
+       runs in the start-up testbench, with its host.
+     - ``wake``, ``retention_current`` and ``startup`` rows; the note on the cost of one clock
+       edge.
