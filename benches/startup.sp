@@ -22,12 +22,11 @@ xmacro clk rst_n sleep ce we addr0 addr1 addr2 addr3
 + ready vddm 0 haspr_macro
 
 .tran 1n 710n 0 100p
-* trtol 5 in place of the 1 that the host's d_source sets, with TMAX 100 ps: only the bounded
-* step carried this testbench through the supply ramp at every corner, and at trtol 7 it stopped
-* after a clock edge at sf (the notes on the host's truncation tolerance and on start-up
-* convergence).
+* trtol 4 in place of the 1 that the host's d_source sets, with TMAX 100 ps: only the bounded
+* step carried this testbench through the supply ramp at every corner, and at trtol 7 and 5 it
+* stopped after a clock edge at sf and tt (the note on start-up convergence).
 .control
-set xtrtol=5
+set xtrtol=4
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 run
 wrdata startup.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -35,7 +35,9 @@ b945019, with an empty HOME), unless the row says otherwise. Its testbenches sim
 netlists as the CI run of de2c2cf and repeat its figures. The macro testbenches simulate
 sixteen columns extracted from the drawn layout (Magic, capacitance only). The rest of the macro
 (input latches, decoder, timing, footer, header, and the sequencer in kit cells from Yosys) is
-simulated from its schematic, with estimates only for the wires outside the columns. The worst
+simulated from its schematic, with estimates only for the wires outside the columns. signoff's
+own table labels these rows "on the schematic", because their decks hold schematic blocks beside
+the extracted columns. The worst
 corner is named, and the range covers every corner the row is run at. Rows not met or not built
 are in `signoff/pending`.
 
@@ -184,8 +186,8 @@ landing, after `signoff run signoff/haspr_column.toml` for the drawn column. Onl
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list. `make crossings` runs the access and butterfly testbenches at the two crossings outside the
 corners (recorded in `doc/crossings.md`). `make sweeps` runs the behavioural model's block runs
-over VDD and temperature at every corner (outside CI, about 35 runs of 7 minutes, tables in
-`doc/sweeps/` with the run that made them), and `make plots` draws the datasheet's curves. `make all` takes the sequencer through the kit's stock OpenROAD
+over VDD and temperature at every corner (outside CI, about 35 runs, tables in `doc/sweeps/`
+with the run that made them, which came before the block runs moved behind the header), and `make plots` draws the datasheet's curves. `make all` takes the sequencer through the kit's stock OpenROAD
 flow (`make seq-flow`), whose reports `seq_flow` reads; the macro testbenches simulate the
 Yosys netlist. The datasheet
 is `doc/datasheet.md`.

@@ -57,24 +57,15 @@ testbench and the stop after clock edges.
 
 ## Power-up into sleep with the host
 
-The start-up testbench now sleeps straight after reset, before any access, for 1 us, then wakes,
-writes rows 9, 8 and 6 and reads them back ahead of its one-edge SLEEP pulse. It keeps the host
-of kit flip-flops and starts from a DC solution at zero supply. Runs of
-`signoff sim signoff/haspr.toml startup --corner CORNER` on sixteen extracted columns, clone
-h_startup at commits e1efacc and 7e9482c (tt and fs through a scratch copy of the configuration whose deck also saves internal
-nodes, with the readcheck run on its table by hand):
-
-| Corner | Errors in 5 reads | Access | CPU |
-|---|---|---|---|
-| tt | 0 | 1.38 ns | 22.1 min |
-| ss | 0 | 2.33 ns | 25.2 min |
-| ff | 0 | 0.95 ns | 23.4 min |
-| fs | 0 | 1.77 ns | 21.9 min |
-| sf | no figure, "timestep too small" at 1331.1 ns (the note on start-up convergence) | | 20.6 min |
+The start-up testbench now sleeps straight after reset, before any access, then wakes, writes
+rows 9, 8 and 6 and reads them back ahead of its one-edge SLEEP pulse. It keeps the host of kit
+flip-flops and starts from a DC solution at zero supply. With a 1 us sleep it read every word at
+tt, ss, ff and fs, and with the committed 200 ns sleep at trtol 4 at all five corners (the note
+on start-up convergence gives the runs).
 
 At tt WLEN, SAE and WDEN fire on every access after the wake, so the miss of the PWL trial does
 not appear with the host. The trial's PWL pins and its start from `uic` remain the differences.
 Note that VDDP falls only to 0.85 V in this sleep at tt, where the switching on the clock's fall
-after entry takes its charge, and drifts by 3 mV in the rest of the microsecond. A periphery
-collapsed further than that is not covered by this testbench.
-
+after entry takes its charge, and drifts by 3 mV over the rest of a microsecond. A periphery
+collapsed further than that is not covered by this testbench. The sleep and retention
+testbenches cover it after an access.

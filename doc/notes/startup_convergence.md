@@ -80,23 +80,27 @@ The PWL-driven version of the third attempt was not kept (see the note on the PW
 testbenches). The committed start-up testbench drives the pins from the host with the bounded
 step of the fourth attempt, and the CI run in the README gives its figures at each corner.
 
-## Stop after a clock edge at sf, with the sleep before the first access
+## Stops after clock edges, with the sleep before the first access
 
-After the program gained a 1 us sleep before its first access and five more edges (clone
-h_startup, commit 7e9482c), `signoff sim signoff/haspr.toml startup --corner sf_1p08V_m20C`
-(extracted columns) stopped with "timestep too small" at 1331.1 ns, 1.1 ns after the edge that
-reads row 6, with trouble at `xhost.xclk.net1`. The ramp, the sleep and the wake had passed, and
-tt, ss, ff and fs ran to the end with every word correct. Runs at sf, the first through the
-configuration and the others through a scratch copy of it with the tolerance changed:
+The program gained a sleep before its first access and five more edges (24 in all). Every run
+below is `signoff sim signoff/haspr.toml startup --corner CORNER` on sixteen extracted columns,
+TMAX 100 ps, with four to eight runs on the machine. CPU minutes are from `/usr/bin/time`.
 
-| Change | Result |
-|---|---|
-| none (trtol 7, TMAX 100 ps) | stops at 1331.1 ns, 20.6 min of CPU |
-| trtol 3 | stops at 1291.1 ns, 1.1 ns after the edge that reads row 8, 18.3 min |
-| trtol 5 | runs, 0 errors in 5 reads, access 1.77 ns, 22.7 min |
+| Sleep | trtol | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| 1 us | 7 | 0 errors, 22.1 min | 0 errors, 25.2 min | 0 errors, 23.4 min | stop at 1331.1 ns | 0 errors, 21.9 min |
+| 1 us | 3 | | | | stop at 1291.1 ns | |
+| 1 us | 5 | | | | 0 errors, 22.7 min | |
+| 200 ns | 7 | | 0 errors, 13.3 min | | stop at 511.1 ns | |
+| 200 ns | 5 | stop at 630.9 ns | 0 errors, 14.0 min | 0 errors, 14.3 min | 0 errors, 14.0 min | 0 errors, 13.7 min |
+| 200 ns | 6 | 0 errors | 0 errors | | 0 errors | |
+| 200 ns | 4 | 0 errors, 14.0 min | 0 errors, 13.8 min | 0 errors, 14.0 min | 0 errors, 13.7 min | 0 errors, 13.4 min |
 
-The stop moves with the tolerance, as the stops after clock edges did in the PWL-driven
-testbenches, so we read it as the same solver failure and not as a start-up problem. Its cause
-is not found. The committed deck keeps trtol 7, because trtol 5 has been run at sf alone; with
-it the other four corners must be run again before it is kept.
+Every stop is "timestep too small" about 1.1 ns after a clock edge that reads, with trouble at
+`xhost.xclk.net1`, after the ramp, the sleep and the wake had passed. The stop moves with the
+tolerance and the sleep's length, as the stops after clock edges did in the PWL-driven
+testbenches, so we read it as the same solver failure across a read's regeneration (the note on
+the cost of one clock edge) and not as a start-up problem. Its cause is not found.
 
+The committed testbench sleeps 200 ns at trtol 4, the one setting run at all five corners with
+every word correct. Access was 1.378, 2.314, 0.950, 1.776 and 1.771 ns at tt, ss, ff, sf and fs.
