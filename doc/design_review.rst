@@ -181,7 +181,7 @@ from the first cut's CI run and from hand estimates.
        clock buffer, timing chain, decoder and wordline driver on sixteen extracted columns, the
        cell's read current, the sense amplifier's offset (40 samples) and its resolve time at
        the model's own split, the output stage, and the footer and array in sleep.
-     - ``model_access`` row at the five corners (model bench in the CI run of de2c2cf: 4.46 to 5.90%); the model's tests
+     - ``model_access`` row at the five corners (model bench in the CI run of 9f568f8: 1.46 to 2.35%); the model's tests
        with a chain shorter than the wordline path (``tests/test_model.py``).
    * - 15
      - A bitline contact left out of one cell is redrawn by its mirrored neighbour, and a long
@@ -266,8 +266,8 @@ entered when their fixes are built.
        at sf, where the cell is weakest against the sense chain. No transistor read counts in it.
        The wordline-driver fault is aimed at that row. ``model_read`` keeps the transistors'
        wrong words.
-     - The faults check. By hand at sf (``signoff sim``): 0 reads flagged on the clean tree, 3 of
-       3 with the patch, where the wordline reaches half the supply 3.46 ns after the access
+     - The faults check, which caught the patch in the CI run of 9f568f8. By hand at sf
+       (``signoff sim``): 0 reads flagged on the clean tree, 3 of 3 with the patch, where the wordline reaches half the supply 3.46 ns after the access
        pulse and SAE fires at 0.573 ns (the note on the model's bias).
    * - 27
      - The model was 4.5 to 5.9 percent fast at every corner.
@@ -276,8 +276,8 @@ entered when their fixes are built.
        and sense runs carry sixteen columns behind the header and footer. The model's cell
        current is the weakest column's charge from the access pulse to SAE over the develop
        time, with the control run's wordline replayed.
-     - ``model_access`` row at the five corners. By hand, one corner at a time: 1.46 to 2.35
-       percent fast (the note on the model's bias).
+     - ``model_access`` row at the five corners: 1.46 to 2.35 percent fast in the CI run of
+       9f568f8 (the note on the model's bias).
    * - 30
      - Power-up straight into sleep was not tested.
      - medium
@@ -286,7 +286,7 @@ entered when their fixes are built.
        because every step of this testbench is held to 100 ps. VDDP falls to 0.85 V and holds
        there, so the periphery keeps its power-up state through the wake. A deeper collapse is
        covered only after an access, by the sleep and retention testbenches.
-     - ``startup`` row at the five corners.
+     - ``startup`` row at the five corners (CI run of 9f568f8, every word correct).
    * - 31
      - CI had no room left: 648 run-minutes and 107 minutes of wall time against a 120-minute
        stop.
@@ -295,7 +295,8 @@ entered when their fixes are built.
        one reset edge and stops after its last word. The function testbench keeps the 36 edges
        of its row at trtol 3, from a preload. The model's fault reruns one model-only run. The
        retention testbench could not be cut (finding 35).
-     - The CPU table, the peak memory and the CI wall time in the README, with the misses.
+     - The CPU table, the peak memory and the CI wall time in the README, with the misses: the
+       CI run of 9f568f8 took 86 minutes and about 565 run-minutes, against 45 and 330.
    * - 32
      - Records contradicted the build: the README said that every macro testbench simulated the
        routed sequencer, and the model's defaults came from a discarded run.

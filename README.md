@@ -31,8 +31,9 @@ devices at each corner.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit
-b945019, with an empty HOME), unless the row says otherwise. Its testbenches simulate the same
-netlists as the CI run of de2c2cf and repeat its figures. The macro testbenches simulate
+9f568f8, with an empty HOME), unless the row says otherwise. Its testbenches simulate the same
+netlists as the CI runs of b945019 and de2c2cf. Where a testbench kept its content, it repeats
+their figures. The macro testbenches simulate
 sixteen columns extracted from the drawn layout (Magic, capacitance only). The rest of the macro
 (input latches, decoder, timing, footer, header, and the sequencer in kit cells from Yosys) is
 simulated from its schematic, with estimates only for the wires outside the columns. signoff's
@@ -43,9 +44,9 @@ are in `signoff/pending`.
 
 | Row | Limit | Worst | Range over the runs | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical (errors) | 0 | 0 at tt | one run, access 1.346 ns | extracted columns | met |
+| function_typical (errors) | 0 | 0 at tt | one run, access 1.364 ns | extracted columns | met |
 | retention (errors) | 0 | 0 | 0 wrong words in 32 reads at each of the five corners; VGND settled at 221 to 298 mV before each wake | extracted columns | met |
-| startup (errors) | 0 | 0 | 0 wrong words in 4 reads at each of the five corners; the write on the ignored edge m+1 is ignored | extracted columns | met |
+| startup (errors) | 0 | 0 | 0 wrong words in 5 reads at each of the five corners, after a sleep entered before the first access; the write on the ignored edge m+1 is ignored | extracted columns | met |
 | retention_current, tt 1.2 V 85 C | 200 nA | 74.5 nA | one run | extracted columns | met |
 | retention_current_stretch | 80 nA | 74.5 nA | one run | extracted columns | met |
 | retention_current_fast, ff 1.32 V 85 C | reported | 525 nA | one run | extracted columns | reported |
@@ -53,12 +54,13 @@ are in `signoff/pending`.
 | access | 5 ns | 2.259 ns at ss | 0.937 to 2.259 ns, every write and read correct | extracted columns | met |
 | read_snm | 140 mV | 195.5 mV at fs | 195.5 to 268.3 mV | schematic cell | met |
 | hold_margin, ss 40 samples | 60 mV | 313.5 mV (sample 37) | 313.5 to 365.7 mV in all 40 samples | extracted columns | met |
-| read_mismatch, ss 40 samples (errors) | 0 | 0 | 0 in every sample; split at SAE 246 to 484 mV | slice with extracted column 0 | met |
+| read_mismatch, ss 40 samples (errors) | 0 | 0 | 0 in every sample; split at SAE 253 to 476 mV | slice with extracted column 0 | met |
 | read_energy, tt | 3 pJ | 2.176 pJ | one run | extracted columns | met |
 | read_energy_stretch, tt | 1.5 pJ | 2.176 pJ | one run | extracted columns | missed (stretch) |
 | bitline_capacitance (column configuration) | 20% | 3.40% at ff | 2.97 to 3.40% | extracted column | met |
-| model_access | 15% | 5.90% at fs | 4.46 to 5.90%, the model faster at every corner | model against extracted columns | met |
+| model_access | 15% | 2.35% at fs | 1.46 to 2.35%, the model faster at every corner | model against extracted columns | met |
 | model_read (the project's own row) | 0 | 0 | no wrong word on the transistors, no read flagged by the model | model and extracted columns | met |
+| model_flag, sf (the project's own row) | 0 | 0 | no read flagged by the model-only run | model | met |
 | sequencer_bench (failures) | 0 | 0 | 9,639 checks around the model | RTL and model | met |
 | sequencer_reset (unknown outputs) | 0 | 0 | RTL and Yosys netlist | RTL, kit cells | met |
 | sequencer_route (violations) | 0 | 0 | stock flow, routed and filled | routed layout | met |
@@ -72,9 +74,9 @@ The four planted faults are all caught in that run (signoff's faults check): the
 (read SNM), the shared bitline contacts of rows 0 and 1 left out (LVS of the column), release
 going straight to serving (the sequencer's bench), and the wordline driver's PMOS left at the
 schematic editor's default of 0.15 um. With that last slip the wordline reaches half the supply
-3.6 ns after the access pulse, long after SAE, the transistors read 24 wrong bits and the model
-flags every read as failed (the `model_read` row, also run by hand at tt and sf with
-`signoff sim` on a patched copy).
+3.46 ns after the access pulse at sf, long after SAE (0.573 ns), and the model's own read-fail
+flag marks every read (the `model_flag` row at sf, from the model-only run, in which no
+transistor read counts).
 
 The macro testbenches simulate the sequencer as Yosys writes it. In the CI run of 6ab4c9f they
 simulated the netlist routed by the stock flow instead: every row passed except three retention
@@ -88,15 +90,18 @@ Yosys) and 543 nA at ff.
 The behavioural model (`model/haspr_model.sv`) takes its access time as clock-to-pulse plus
 pulse-to-SAE plus resolve plus output, and lets the bitline develop for pulse-to-SAE less
 pulse-to-wordline. The `model` bench finds every term at each corner from its own block runs on
-the extracted columns, runs the model in Icarus, and times one transistor access:
+the extracted columns, behind the header and footer and with the clock loaded as in the macro
+testbenches, runs the model in Icarus, and times one transistor access. The cell current is the
+weakest column's charge from the access pulse to SAE over the develop time (the note on the
+model's bias):
 
 | Corner | Transistors (ns) | Model (ns) | Error | Model's split at SAE (mV) | Offset, mean and six sigma (mV) |
 |---|---|---|---|---|---|
-| tt_1p20V_25C | 1.347 | 1.278 | -5.11% | 465 | 112 |
-| ss_1p08V_m20C | 2.256 | 2.129 | -5.64% | 408 | 111 |
-| ff_1p32V_85C | 0.935 | 0.893 | -4.46% | 510 | 101 |
-| sf_1p08V_m20C | 1.733 | 1.642 | -5.26% | 296 | 113 |
-| fs_1p08V_85C | 1.746 | 1.643 | -5.90% | 513 | 110 |
+| tt_1p20V_25C | 1.347 | 1.324 | -1.70% | 313 | 112 |
+| ss_1p08V_m20C | 2.256 | 2.211 | -2.01% | 265 | 111 |
+| ff_1p32V_85C | 0.935 | 0.921 | -1.46% | 369 | 101 |
+| sf_1p08V_m20C | 1.733 | 1.702 | -1.80% | 178 | 113 |
+| fs_1p08V_85C | 1.746 | 1.705 | -2.35% | 355 | 110 |
 
 Read energy rose from 1.37 pJ on the schematic column to 2.18 pJ on the extracted columns. The
 latch enables LE, LEB, OLE and OLEB each carry about 100 fF of extracted line across the sixteen
@@ -152,7 +157,7 @@ past each side.
 
 ![The drawn column, turned sideways: cells on the left, periphery on the right](doc/haspr_column.png)
 
-`signoff run signoff/haspr_column.toml` in the CI run of b945019: zero DRC errors in the
+`signoff run signoff/haspr_column.toml` in the CI run of 9f568f8: zero DRC errors in the
 kit's KLayout deck, LVS match, capacitance-only extraction (113 fF of wiring), and the planted
 layout fault (the shared bitline contacts of rows 0 and 1 left out) caught by LVS. Our own
 LU.b and wide-metal spacing script reports no violation (`make rules`).
@@ -211,35 +216,54 @@ is `doc/datasheet.md`.
 
 ## CPU time
 
-The figures are the time of each run in the CI run of 2026-12-26 on commit b945019, read from
+The figures are the time of each run in the CI run of 2026-12-26 on commit 9f568f8, read from
 the times of the files in its run folder. Eight runs shared the eight cores, so each run's time
 is its CPU time on one loaded core. Every macro testbench keeps the host of kit flip-flops, whose
-XSPICE program makes ngspice lower the truncation tolerance to 1; each testbench sets the
-tolerance it needs (the note on the host's truncation tolerance). PWL-driven pins were not kept
-(the note on PWL-driven testbenches).
+XSPICE program makes ngspice lower the truncation tolerance to 1, and each testbench sets the
+tolerance it needs (the note on the host's truncation tolerance). Every testbench saves only the
+nodes that it reads. The last column is the largest resident size that `/usr/bin/time` gave for
+`signoff sim` runs of the same testbench while this was built, at the corners named.
 
-| Testbench | Runs in CI | Content a run | trtol | Minutes a run, measured | Run-minutes |
-|---|---|---|---|---|---|
-| `retention` | 5 | 77 clock edges and two 6 ms sleeps | 3 | 41.1 to 43.6 | 212 |
-| `sleep` | 6 | 12 clock edges and one 6 ms sleep | 3 | 8.9 to 9.5 | 55 |
-| `access` | 5 | 14 clock edges, writes and reads | 1 | 9.2 to 10.7 | 51 |
-| `read_mc` | 40 | 8.5 cycles on the one-column slice | 1 | 1.1 to 1.5 | 54 |
-| `startup` | 5 | 18 clock edges from the supply ramp | 7, TMAX 100 ps | 8.1 to 8.9 | 42 |
-| `function` | 1 | 40 clock edges | 1 | 26.3 | 26 |
-| `hold` | 40 | one settled array, then a DC sweep | 1 | 0.6 to 0.8 | 29 |
-| `energy` | 1 | 16 clock edges | 1 | 9.6 | 10 |
-| `model` (command) | 5 | block runs (control path on sixteen extracted columns, cell, 40 offset samples, four sense runs, sleep, sequencer), the model in Icarus, one transistor access of 7 clock edges | 1 | 7.8 to 9.1 | 42 |
-| fault: wordline driver at the editor's default | 5 | the model bench on the patched copy | 1 | 8.6 to 11.2 | 48 |
-| `snm`, and its fault | 10 | DC sweep of one cell | DC | under 0.1 | 0.2 |
-| `seq_bench`, `seq_reset`, `seq_flow`, the logic fault | 4 | Icarus, and the flow's reports | | under 0.1 | 0.2 |
-| column configuration | 1 | DRC, LVS, extraction, `bitline` at five corners, the layout fault | default | under 1 in all | 1 |
-| sequencer flow in the build | 1 | the kit's stock OpenROAD flow, two threads | | about 1 | 1 |
+| Testbench | Runs in CI | Content a run | trtol | Minutes a run, measured | Run-minutes | Peak memory a run, `signoff sim` |
+|---|---|---|---|---|---|---|
+| `retention` | 5 | 77 clock edges and two 6 ms sleeps | 3 | 41.0 to 44.0 | 214 | 372 to 381 MB (ss, ff) |
+| `startup` | 5 | 24 clock edges from the supply ramp, a 200 ns sleep before the first access | 4, TMAX 100 ps | 14.0 to 15.4 | 75 | 375 MB (five corners) |
+| `model` (command) | 5 | block runs (control path, cell charge and sense runs on sixteen extracted columns behind the header, 40 offset samples, sleep, sequencer), the model in Icarus, one transistor access of 7 clock edges | 1 | 14.1 to 15.6 | 74 | not measured |
+| `sleep` | 6 | 12 clock edges and one 6 ms sleep | 3 | 8.5 to 8.9 | 52 | 371 MB (tt, ff) |
+| `access` | 5 | 14 clock edges, writes and reads | 1 | 8.1 to 9.4 | 44 | 371 MB (sf) |
+| `read_mc` | 40 | 4.5 cycles on the one-column slice | 1 | 0.7 to 1.0 | 34 | 112 MB (ss, four samples) |
+| `hold` | 40 | one settled array, then a DC sweep | 1 | 0.4 to 0.7 | 22 | not measured |
+| `function` | 1 | 36 clock edges from a preload | 3 | 17.4 | 17 | 372 MB (tt) |
+| `model_flag` (command) | 1, at sf | the block runs and the model, no transistor access | 1 | 11.1 | 11 | not measured |
+| `energy` | 1 | 16 clock edges | 1 | 9.1 | 9 | 371 MB (tt) |
+| fault: wordline driver at the editor's default | 1, at sf | `model_flag` on the patched copy | 1 | 10.8 | 11 | not measured |
+| `snm`, and its fault | 10 | DC sweep of one cell | DC | under 0.1 | 0.2 | |
+| `seq_bench`, `seq_reset`, `seq_flow`, the logic fault | 4 | Icarus, and the flow's reports | | under 0.1 | 0.2 | |
+| column configuration | 1 | DRC, LVS, extraction, `bitline` at five corners, the layout fault | default | under 1 in all | 1 | |
+| sequencer flow in the build | 1 | the kit's stock OpenROAD flow, two threads | | about 1 | 1 | |
 
-That comes to about 570 run-minutes, 71 minutes over eight cores, and the five retention runs
-take 41 to 44 minutes each. The whole `.ci/run` on a clean clone took 97 minutes (5,812 s) of
-wall time, build and tests included, against 107 minutes for the CI run of de2c2cf with the
-same testbenches on the same kind of machine. Both the aim of 30 minutes and the target of 45
-are missed, and the retention and function runs exceed the 25-minute cap for one run.
-Peak memory was not recorded in this run.
+In the CI run itself, `ps` sampled every 5 s (so a shorter peak could be missed) found at most
+375 MB in one ngspice process and 2.98 GB in all of them together. The kernel's peak for the
+whole CI job, page cache included, was 3.81 GB (its memory cgroup), within the budget of 16 GB
+for all runs together. Before every testbench saved only what it reads,
+one retention run passed 2.2 GB.
+
+That comes to about 565 run-minutes, 71 minutes over eight cores. The whole `.ci/run`
+on a clean clone took 86 minutes (5,186 s) of wall time, build and tests included, against 97
+minutes for the CI run of b945019. Still missed, with these figures:
+
+- the target of 45 minutes of wall time and the aim of 30 (86 minutes),
+- the budget of about 330 run-minutes (565),
+- the cap of 25 minutes for one run, by the five retention runs (41 to 44 minutes).
+
+The retention runs are 38% of the run-minutes. The note on the cost of one clock edge gives the
+profile: the lever on an edge is the truncation tolerance, but every change of the retention
+testbench's step history (trtol 7, PWL pins in place of the host, or a 62-edge program) stopped
+at ss in a read after a wake, so retention keeps its 77 edges at trtol 3. The model bench grew
+from 8 to 15 minutes a run when its block runs moved behind the header, and the start-up run
+from 8.5 to 15 minutes with its sleep before the first access, while the model's fault fell
+from five runs (48 run-minutes) to one.
+
 `make sweeps` is outside CI: 35 runs of the model bench's block runs, about 7 minutes each with
-three at a time.
+three at a time, before the block runs moved behind the header. The same block runs took 11.1
+minutes at sf in the CI run of 9f568f8 (`model_flag`).

@@ -58,8 +58,8 @@ not to scale across the stopped clock.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit
-b945019), unless the row says otherwise. Its testbenches simulate the same netlists as the CI
-runs of de2c2cf and eaf4446 and repeat their figures. The macro testbenches simulate sixteen columns
+9f568f8), unless the row says otherwise. Its testbenches simulate the same netlists as the CI
+runs of b945019 and de2c2cf. The macro testbenches simulate sixteen columns
 extracted from the drawn layout (Magic, capacitance only) and the rest of the macro from its
 schematic, with estimates only for the wires outside the columns. The column says for each
 figure which netlist it comes from. The worst corner is named, and the range covers every corner
@@ -68,9 +68,9 @@ the row is run at: tt 1.20 V 25 C, ss 1.08 V -20 C, ff 1.32 V 85 C, sf 1.08 V -2
 
 | Row | Limit | Worst | Range over the runs | Source | Status |
 |---|---|---|---|---|---|
-| function_typical (errors) | 0 | 0 at tt | one run, access 1.346 ns | extracted columns | met |
+| function_typical (errors) | 0 | 0 at tt | one run, access 1.364 ns | extracted columns | met |
 | retention (errors) | 0 | 0 | 0 wrong words in 32 reads at each corner; VGND 221 to 298 mV before each wake | extracted columns | met |
-| startup (errors) | 0 | 0 | 0 wrong words in 4 reads at each corner | extracted columns | met |
+| startup (errors) | 0 | 0 | 0 wrong words in 5 reads at each corner, after a sleep entered before the first access | extracted columns | met |
 | retention_current, tt 1.2 V 85 C | 200 nA | 74.5 nA | one run | extracted columns | met |
 | retention_current_stretch | 80 nA | 74.5 nA | one run | extracted columns | met |
 | retention_current_fast, ff 1.32 V 85 C | reported | 525 nA | one run | extracted columns | reported |
@@ -78,12 +78,13 @@ the row is run at: tt 1.20 V 25 C, ss 1.08 V -20 C, ff 1.32 V 85 C, sf 1.08 V -2
 | access | 5 ns | 2.259 ns at ss | 0.937 to 2.259 ns | extracted columns | met |
 | read_snm | 140 mV | 195.5 mV at fs | 195.5 to 268.3 mV | schematic cell | met |
 | hold_margin, ss, 40 samples | 60 mV | 313.5 mV | 313.5 to 365.7 mV | extracted columns | met |
-| read_mismatch, ss, 40 samples (errors) | 0 | 0 | split at SAE 246 to 484 mV | slice with extracted column 0 | met |
+| read_mismatch, ss, 40 samples (errors) | 0 | 0 | split at SAE 253 to 476 mV | slice with extracted column 0 | met |
 | read_energy, tt | 3 pJ | 2.176 pJ | one run | extracted columns | met |
 | read_energy_stretch, tt | 1.5 pJ | 2.176 pJ | one run | extracted columns | missed (stretch) |
 | bitline_capacitance | 20% | 3.40% at ff | 2.97 to 3.40% | module against extracted column | met |
-| model_access | 15% | 5.90% at fs | 4.46 to 5.90% | model against extracted columns | met |
+| model_access | 15% | 2.35% at fs | 1.46 to 2.35% | model against extracted columns | met |
 | model_read (errors) | 0 | 0 | no wrong word, no read flagged by the model | model and extracted columns | met |
+| model_flag, sf (reads flagged) | 0 | 0 | the model-only run | model | met |
 | sequencer_bench (failures) | 0 | 0 | 9,639 checks | RTL and model | met |
 | sequencer_reset (unknown outputs) | 0 | 0 | RTL and Yosys netlist | RTL, kit cells | met |
 | sequencer_route (violations) | 0 | 0 | routed and filled | routed layout | met |
@@ -138,20 +139,21 @@ Model bench at each corner in the same CI run (transistor access on sixteen extr
 
 | Corner | Transistors (ns) | Model (ns) | Error | Model's split at SAE (mV) | Offset, mean and six sigma (mV) |
 |---|---|---|---|---|---|
-| tt_1p20V_25C | 1.347 | 1.278 | -5.11% | 465 | 112 |
-| ss_1p08V_m20C | 2.256 | 2.129 | -5.64% | 408 | 111 |
-| ff_1p32V_85C | 0.935 | 0.893 | -4.46% | 510 | 101 |
-| sf_1p08V_m20C | 1.733 | 1.642 | -5.26% | 296 | 113 |
-| fs_1p08V_85C | 1.746 | 1.643 | -5.90% | 513 | 110 |
+| tt_1p20V_25C | 1.347 | 1.324 | -1.70% | 313 | 112 |
+| ss_1p08V_m20C | 2.256 | 2.211 | -2.01% | 265 | 111 |
+| ff_1p32V_85C | 0.935 | 0.921 | -1.46% | 369 | 101 |
+| sf_1p08V_m20C | 1.733 | 1.702 | -1.80% | 178 | 113 |
+| fs_1p08V_85C | 1.746 | 1.705 | -2.35% | 355 | 110 |
 
-The model is 4 to 6% fast at every corner. Its split is larger than the one that the access
-testbench measures at SAE (355 mV at tt, 217 mV at sf), because it counts the cell's full read
-current from the wordline's midpoint, where the wordline is still rising.
+The model is 1.5 to 2.4% fast at every corner. Before its block runs saw the header, the
+clock's full load and the wordline's rise it was 4.5 to 5.9% fast (the note on the model's
+bias). Its split at sf (178 mV) is now below the 217 mV that the access testbench measures at
+SAE, since the charge is taken only up to SAE.
 
 ## Retention current by block
 
 The sleep testbench splits the supply current at tt, 1.2 V and 85 C, with the clock stopped, by
-block (extracted columns, CI run of b945019):
+block (extracted columns, CI run of 9f568f8):
 
 | Block | Current (nA) |
 |---|---|
@@ -245,7 +247,7 @@ with the neighbour and reach 0.145 um past each side. The input latches, decoder
 footer, header and sequencer are not drawn yet, so the macro's area is not known.
 
 The column passes the kit's KLayout deck with no error, LVS matches, and the extraction holds
-113 fF of wiring (CI run of b945019).
+113 fF of wiring (CI run of 9f568f8).
 
 ## Sequencer
 
@@ -263,7 +265,7 @@ tunnelling. The flow adds three sg13g2_buf_1 of clock tree.
 | die | 97.7 um square, set by the platform's power grid; 258 um2 of cells |
 | sleep current at tt, 1.2 V, 85 C, kit-cell schematics | 19.6 nA from Yosys, 22.2 nA routed |
 
-The slacks and violations come from the flow's own reports in the CI run of b945019
+The slacks and violations come from the flow's own reports in the CI run of 9f568f8
 (`seq_flow`). The routed netlist was simulated in every macro testbench in the CI run of 6ab4c9f:
 the sleep testbench gave 77.12 nA for the whole macro at tt, 1.2 V and 85 C, but three
 retention runs and one start-up run stopped in the solver, so the macro testbenches keep the
@@ -277,13 +279,13 @@ Yosys netlist.
   complement, and every bitline 11 fF of wire.
 - SAE fires from a fixed chain of eight minimum inverters, not from the bitlines. The access
   testbench measures 217 mV of split at SAE at sf, where the chain is fastest against the cell,
-  and the model's block runs give 296 mV there, against 113 mV for the mean and six sigma of the
+  and the model's block runs give 178 mV there, against 113 mV for the mean and six sigma of the
   sense amplifier's offset. The mismatch run at ss read every sample, but the margin is not
   tracked against the cell.
 - A replica-bitline self-timed read is later work.
-- The CI run takes 97 minutes on eight cores (CI run of b945019), against an aim of 30 and a
-  target of 45 minutes. The five retention runs take 41 to 44 minutes each and the function run
-  26, beyond the cap of 25 minutes for one run.
+- The CI run takes 86 minutes on eight cores (CI run of 9f568f8), against an aim of 30 and a
+  target of 45 minutes, and about 565 run-minutes against a budget of 330. The five retention
+  runs take 41 to 44 minutes each, beyond the cap of 25 minutes for one run.
 - The macro testbenches simulate the sequencer as Yosys writes it. With the routed netlist, the
   sleep testbench ran at every corner, but ngspice stopped in retention and start-up runs on a
   Newton try across a read's regeneration. Clock points across every read carried start-up at
