@@ -82,3 +82,10 @@ As in the retention testbench, the cold array was the trouble, so the function t
 preloads the inverse words and every write flips every cell. The cut left out a write of row 3
 followed by reads of rows 12 and 3. The first read (row 0) still comes straight after the write
 of row 15, and the access testbench reads each of its writes straight back at every corner.
+
+## Where each testbench stands
+
+In the CI run of 9f568f8 the start-up testbench, which now sleeps 200 ns before its first
+access, ran at trtol 4 with TMAX 100 ps (the note on start-up convergence), the function
+testbench at trtol 3 from its preload, retention and sleep at trtol 3, and access, energy,
+read_mc and the model bench's transistor access at trtol 1.
