@@ -77,9 +77,20 @@ function: deps netlists seq seq-final-spice layout
 
 # CROSSINGS OUTSIDE CI
 # Slow devices hot and fast devices cold, which the five corners leave out. Run once and recorded.
+# Slow and hot at 1.08 V, fast and cold at 1.32 V, fast and hot at 1.08 V
+SS_HOT = --corner ss_1p08V_m20C --at temp=85
+FF_COLD = --corner ff_1p32V_85C --at temp=-20
+FF_HOT_LOW = --corner ff_1p32V_85C --at vdd=1.08 --at temp=85
+
 crossings: deps netlists seq seq-final-spice layout vectors
-	signoff sim signoff/haspr.toml access snm --corner ss_1p08V_m20C --at temp=85 --out build/crossings/ss_hot -j 2
-	signoff sim signoff/haspr.toml access snm --corner ff_1p32V_85C --at temp=-20 --out build/crossings/ff_cold -j 2
+	signoff sim signoff/haspr.toml access snm $(SS_HOT) --out build/crossings/ss_hot -j 2
+	signoff sim signoff/haspr.toml access snm $(FF_COLD) --out build/crossings/ff_cold -j 2
+	signoff sim signoff/haspr.toml hold $(SS_HOT) --samples 40 --out build/crossings/ss_hot_hold -j 2
+	signoff sim signoff/haspr.toml sleep $(SS_HOT) --samples 0 --out build/crossings/ss_hot_sleep -j 2
+	signoff sim signoff/haspr.toml hold $(FF_HOT_LOW) --samples 40 --out build/crossings/ff_hot_low_hold -j 2
+	signoff sim signoff/haspr.toml sleep snm $(FF_HOT_LOW) --samples 0 --out build/crossings/ff_hot_low_sleep -j 2
+	signoff sim signoff/haspr.toml read_mc $(SS_HOT) --samples 40 --out build/crossings/ss_hot_read -j 2
+	signoff sim signoff/haspr.toml read_mc $(FF_HOT_LOW) --samples 40 --out build/crossings/ff_hot_low_read -j 2
 
 clean:
 	rm -rf build
