@@ -8,7 +8,7 @@
 * p sets the read pulse: p > 0 pulses WL0 for p seconds and discharges BL, p < 0 pulses WL1 for
 * -p and discharges BLB. Below one edge the pulse shrinks in height instead of width, so the split
 * goes to zero smoothly with p and the bisection sees no step at p = 0.
-.param p=0 edge=40p start=1.5n
+.param p=0 edge=30p start=1.5n
 .param width={abs(p)}
 .param hold={max(width - edge, 0) + 1f}
 .param level0={vdd * min(max(p, 0) / edge, 1)}
@@ -90,17 +90,17 @@ save v(vdd) v(clk) v(pre_n) v(sae) v(ole) v(xcol.bl) v(xcol.blb) v(dout)
 
 * TIMING RUN
 * No pulse, so the bitlines stay at precharge and the read gives the sign of the offset. The
-* pulse window and the stop time come from this run. The pulse starts once PRE_N is at 90%,
-* and ends 50 ps before SAE is half way up.
+* pulse window and the stop time come from this run. The pulse starts when PRE_N is half way up
+* and every pulse ends at least 100 ps before SAE is, because the sense nodes lag the bitlines
+* through the isolation devices. A pulse that ended 20 ps before SAE read 7.7 mV high at sf.
+* The reach below counts the pulse's two edges of 30 ps.
 tran 20p 8n
 let supply = v(vdd)[0]
 set supply = $&supply
 let half = $supply / 2
 set half = $&half
-let settled = $supply * 0.9
-set settled = $&settled
 meas tran t_clk when v(clk)=$half rise=1
-meas tran t_pre when v(pre_n)=$settled rise=1
+meas tran t_pre when v(pre_n)=$half rise=1
 meas tran t_sae when v(sae)=$half rise=1
 meas tran t_ole when v(ole)=$half fall=1
 meas tran split0 find v(xcol.bl) at=$&t_sae
@@ -109,8 +109,8 @@ let out = v(dout)[length(v(dout)) - 1]
 let t_pre_ns = (t_pre - t_clk) * 1e9
 let t_sae_ns = (t_sae - t_clk) * 1e9
 print t_pre_ns t_sae_ns
-let first = t_pre + 10p
-let reach = t_sae - 50p - first - 2 * 40p
+let first = t_pre
+let reach = t_sae - 100p - first - 2 * 30p
 let stop = t_ole + 300p
 set first = $&first
 set reach = $&reach
@@ -146,7 +146,6 @@ while count < 12
   set middle = $&middle
   alterparam p = $middle
   reset
-  save v(sae) v(xcol.bl) v(xcol.blb) v(dout)
   tran 20p $stop
   meas tran t_sae when v(sae)=$half rise=1
   meas tran at_bl find v(xcol.bl) at=$&t_sae
