@@ -91,7 +91,7 @@ save v(vdd) v(clk) v(pre_n) v(sae) v(ole) v(xcol.bl) v(xcol.blb) v(dout)
 * TIMING RUN
 * No pulse, so the bitlines stay at precharge and the read gives the sign of the offset. The
 * pulse window and the stop time come from this run. The pulse starts when PRE_N is half way up
-* and every pulse ends at least 100 ps before SAE is, because the sense nodes lag the bitlines
+* and ends at least 100 ps before SAE gets there, because the sense nodes lag the bitlines
 * through the isolation devices. A pulse that ended 20 ps before SAE read 7.8 mV high at sf.
 * The reach below counts the pulse's two edges of 30 ps.
 tran 20p 8n
