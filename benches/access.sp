@@ -20,7 +20,7 @@ xmacro clk rst_n sleep ce we addr0 addr1 addr2 addr3
 
 * uic starts from the preload and the supply, because a DC solution of the whole macro costs
 * more than the run itself.
-.tran 1n 310n uic
+.tran 1n 376n uic
 .control
 * Only the nodes that the measures and the checks read
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -28,8 +28,8 @@ save v(vddm) v(xmacro.xcore.vddp) v(xmacro.xcore.vgnd) v(xmacro.xcore.sae) v(xma
 run
 * Supply integrity while sixteen columns write and read: VDDP droop behind the header, VGND
 * bounce on the switch.
-meas tran vddp_low min v(xmacro.xcore.vddp) from=90n to=290n
-meas tran vgnd_high max v(xmacro.xcore.vgnd) from=90n to=290n
+meas tran vddp_low min v(xmacro.xcore.vddp) from=90n to=350n
+meas tran vgnd_high max v(xmacro.xcore.vgnd) from=90n to=350n
 let vddp_droop_mv = (v(vddm)[0] - vddp_low) * 1e3
 let vgnd_bounce_mv = vgnd_high * 1e3
 print vddp_droop_mv vgnd_bounce_mv

@@ -224,16 +224,35 @@ def checkerboard_rows():
     return {row: checkerboard(row) for row in range(16)}
 
 
+def address_checkerboard(row):
+    # The checkerboard taken over the address bits, so every row one address bit away from
+    # another holds the other word.
+    return 0xAAAA if bin(row).count("1") % 2 == 0 else 0x5555
+
+
+# Each row one address bit from the last, so a late ADDR capture can only hit the next row.
+ACCESS_WALK = (1, 0, 2, 6, 14)
+
+
 def access_program():
-    # Each write inverts its row and is read straight back, so every column writes and reads both
-    # values and every DOUT bit toggles on every read. The writes keep the host's hold race on
-    # DIN, ADDR and WE in the bench at every corner.
-    program = Program(preload=checkerboard_rows())
+    # The writes invert the rows of the walk, and each is followed by the write one address bit
+    # on, so a write that lands a row late leaves its own row unwritten. The reads then go back
+    # down the walk, and every DOUT bit toggles on every read.
+    program = Program(preload={row: address_checkerboard(row) for row in range(16)})
     program.reset()
-    program.read(14)
-    for address in (0, 15, 2, 13):
-        program.write(address, checkerboard(address) ^ 0xFFFF)
+    memory = dict(program.preload)
+    for address in ACCESS_WALK:
+        memory[address] ^= 0xFFFF
+        program.write(address, memory[address])
+    for address in reversed(ACCESS_WALK):
         program.read(address)
+
+    # Row 1 is read and row 0 written with the word it already holds, the complement of row 1.
+    # A read that a late WE turns into a write leaves that word or DIN in row 1, and the last
+    # read finds it.
+    program.write(0, memory[0])
+    program.read(0)
+    program.read(1)
     program.idle()
     return program
 

@@ -1,3 +1,4 @@
+import itertools
 import json
 import pathlib
 import subprocess
@@ -136,3 +137,119 @@ def test_a_write_after_the_release_ends_the_wake_read():
     assert reads[0]["release"] is not None
     assert reads[1]["release"] is None
     assert "settled" not in sleeps[0] and sleeps[1]["settled"] is False
+
+
+# LATE CAPTURE
+# A late capture is modelled at the word level: the latches of one op take some of the next op's
+# ADDR bits, its WE, or its DIN.
+def _replay(preload, ops, fault=None):
+    memory, seen, states = dict(preload), {}, []
+    for index, op in enumerate(ops):
+        states.append(dict(memory))
+        if op["reset"] or not op["ce"] or not op["served"]:
+            continue
+        we, address, data = fault[1] if fault and fault[0] == index else (op["we"], op["address"], op["data"])
+        if we:
+            memory[address] = data
+            if not op["we"]:
+                seen[index] = None  # a read turned into a write leaves DOUT as it was
+        elif not op["we"]:
+            seen[index] = memory[address]
+    states.append(memory)
+    return seen, states
+
+
+def _late_captures(ops):
+    for index, (op, following) in enumerate(zip(ops, ops[1:])):
+        if op["reset"] or not op["ce"] or not op["served"]:
+            continue
+        moved = op["address"] ^ following["address"]
+        bits = [1 << bit for bit in range(4) if moved >> bit & 1]
+        addresses = {op["address"] ^ sum(chosen) for size in range(len(bits) + 1)
+                     for chosen in itertools.combinations(bits, size)}
+        for address in addresses:
+            for we in {op["we"], following["we"]}:
+                for data in {op["data"], following["data"]}:
+                    if not we and not op["we"] and address == op["address"]:
+                        continue
+                    if (we, address, data) != (op["we"], op["address"], op["data"]):
+                        yield index, (we, address, data)
+
+
+def late_capture_escapes(program):
+    """Late captures that change the memory and that no read of the program sees. A read that a
+    late WE turns into a write is seen by that read, so it counts as seen only by later reads,
+    unless the write lands in the row that the next op writes anyway."""
+    ops = program.ops
+    good, states = _replay(program.preload, ops)
+    escapes = []
+    for index, fault in _late_captures(ops):
+        bad, bad_states = _replay(program.preload, ops, (index, fault))
+        if bad_states == states:
+            continue
+        following = ops[index + 1]
+        overwritten = following["we"] and following["ce"] and fault[1] == following["address"]
+        first = index + 1 if not ops[index]["we"] and fault[0] and not overwritten else index
+        if all(bad.get(k) == word for k, word in good.items() if k >= first):
+            escapes.append((index, fault))
+    return escapes
+
+
+def test_late_capture_model_finds_the_checkerboard_blind_spot():
+    # The access program before the walk. Its read of row 0 was followed by a write of row 15, and
+    # a late WE there stores DIN (0x0000) in row 0, which is never read again.
+    program = gen_vectors.Program(preload=gen_vectors.checkerboard_rows())
+    program.reset()
+    program.read(14)
+    for address in (0, 15, 2, 13):
+        program.write(address, gen_vectors.checkerboard(address) ^ 0xFFFF)
+        program.read(address)
+    program.idle()
+    escapes = late_capture_escapes(program)
+    read_of_row_0 = 6
+    assert program.ops[read_of_row_0]["address"] == 0 and not program.ops[read_of_row_0]["we"]
+    assert (read_of_row_0, (1, 0, 0)) in escapes
+
+
+def test_late_capture_model_needs_both_rows_of_a_write_read_back():
+    program = gen_vectors.Program(preload={0: 0x1111, 1: 0x2222})
+    program.write(0, 0x3333)
+    program.read(1)
+    escapes = late_capture_escapes(program)
+    assert (0, (0, 0, 0x3333)) in escapes and (0, (1, 1, 0x3333)) not in escapes
+    program.read(0)
+    assert late_capture_escapes(program) == []
+
+
+def test_late_capture_model_needs_the_row_of_a_read_read_again():
+    program = gen_vectors.Program(preload={0: 0x1111, 1: 0x2222})
+    program.read(0)
+    program.write(1, 0x3333)
+    program.read(1)
+    assert set(late_capture_escapes(program)) == {(0, (1, 0, 0)), (0, (1, 0, 0x3333))}
+    program.read(0)
+    assert late_capture_escapes(program) == []
+
+
+def test_access_program_sees_every_late_capture():
+    assert late_capture_escapes(gen_vectors.access_program()) == []
+
+
+def test_access_preload_differs_in_every_neighbouring_row():
+    rows = gen_vectors.access_program().preload
+    assert sorted(rows) == list(range(16))
+    assert all(rows[row] != rows[row ^ 1 << bit] for row in range(16) for bit in range(4))
+
+
+def test_access_reads_toggle_every_dout_bit_and_columns_write_both_values():
+    program = gen_vectors.access_program()
+    reads, _ = program.expected()
+    assert all(b["word"] == a["word"] ^ 0xFFFF for a, b in zip(reads, reads[1:]))
+    memory, flips = dict(program.preload), set()
+    for op in program.ops:
+        if op["ce"] and op["we"] and not op["reset"]:
+            changed = memory[op["address"]] ^ op["data"]
+            flips |= {(column, op["data"] >> column & 1) for column in range(16) if changed >> column & 1}
+            memory[op["address"]] = op["data"]
+    assert flips == {(column, value) for column in range(16) for value in (0, 1)}
+    assert len(program.ops) <= 20
