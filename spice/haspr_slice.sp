@@ -5,6 +5,8 @@
 *   their read levels, times fifteen
 * - junction loads: the depletion-law budget (build/depletion/ss_1p08V_m20C.json)
 * - read current: a lumped read path for each row (ng=15 devices of the cell's own sizes)
+* - sense amplifiers and precharge: lumped copies of their devices on a pair of lumped bitlines,
+*   so VDDP carries the amplifiers' current and the control lines see real gates
 * - wire loads: the drawn column's extracted capacitance of each line (Magic, capacitance only),
 *   times fifteen, and the macro's estimates for the wires outside the columns
 .subckt haspr_slice CLK RST_N SLEEP CE WE ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DOUT0 READY VDD VSS
@@ -93,12 +95,63 @@ xlg14 lbl wl14 lq14 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p 
 xld14 lq14 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
 xlg15 lbl wl15 lq15 VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=0.51p as=1.02p pd=11.1u ps=16.2u
 xld15 lq15 VDD VGND VSS sg13_lv_nmos w=6.3u l=0.13u ng=15 m=1 ad=2.142p as=1.071p pd=22.8u ps=17.7u
-* Fifteen fingers of the precharge device on the discharging side.
+* Fifteen fingers of each precharge device and of the equalizer. The side that stays high (lbh)
+* carries the other bitline of each column.
 xlpre lbl pre_n VDD VDD sg13_lv_pmos w=9.0u l=0.13u ng=15 m=1 ad=3.06p as=1.53p pd=28.2u ps=23.1u
+xlpreh lbh pre_n VDD VDD sg13_lv_pmos w=9.0u l=0.13u ng=15 m=1 ad=3.06p as=1.53p pd=28.2u ps=23.1u
+xleq lbh pre_n lbl VDD sg13_lv_pmos w=4.5u l=0.13u ng=15 m=1 ad=1.53p as=1.53p pd=19.2u ps=19.2u
 * Rest of fifteen bitlines: 5.04 fF of junction by the depletion-law budget at ss and 10.95 fF of
-* extracted wire a column, less the 16 PG drains (2.39 fF) and the precharge drain (0.53 fF) that
-* the lumped devices carry, is 13.07 fF a column.
-clbl lbl VSS 196.1f
+* extracted wire a column, less what the lumped devices carry: on lbl the 16 PG drains (2.39 fF),
+* the precharge drain (0.53 fF), the isolation drain (0.45 fF) and the equalizer (0.28 fF), 12.34 fF
+* a column; on lbh the same without the PG drains, 14.73 fF a column.
+clbl lbl VSS 185.2f
+clbh lbh VSS 221.0f
+
+* SENSE AMPLIFIERS OF COLUMNS 1 TO 15
+* One amplifier with fifteen fingers of each device of haspr_senseamp, reading lbl against lbh, so
+* VDDP carries fifteen amplifiers' current and SAE, ISO, OLE, OLEB and CLAMP see real gates. A
+* grounded gate charge on SAE fired it 16 ps later than sixteen columns do at sf.
+xlsit lbl iso lsat VDD sg13_lv_pmos w=7.5u l=0.13u ng=15 m=1 ad=2.55p as=2.55p pd=25.2u ps=25.2u
+xlsic lbh iso lsab VDD sg13_lv_pmos w=7.5u l=0.13u ng=15 m=1 ad=2.55p as=2.55p pd=25.2u ps=25.2u
+xlslt VDDP lsab lsat VDD sg13_lv_pmos w=4.5u l=0.13u ng=15 m=1 ad=1.53p as=1.53p pd=19.2u ps=19.2u
+xlslc VDDP lsat lsab VDD sg13_lv_pmos w=4.5u l=0.13u ng=15 m=1 ad=1.53p as=1.53p pd=19.2u ps=19.2u
+xlsnt lsat lsab ltail VSS sg13_lv_nmos w=9.0u l=0.26u ng=15 m=1 ad=3.06p as=1.53p pd=28.2u ps=23.1u
+xlsnc lsab lsat ltail VSS sg13_lv_nmos w=9.0u l=0.26u ng=15 m=1 ad=3.06p as=1.53p pd=28.2u ps=23.1u
+* The tail is fifteen devices: one tail of fifteen fingers fired SAE 11 ps earlier at sf, so its
+* gate is not fifteen gates to the model.
+xlstail1 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail2 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail3 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail4 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail5 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail6 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail7 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail8 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail9 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail10 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail11 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail12 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail13 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail14 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlstail15 ltail sae VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xlsxt VDDP lsat ldum VDD sg13_lv_pmos w=4.5u l=0.13u ng=15 m=1 ad=1.53p as=1.53p pd=19.2u ps=19.2u
+xlsxtn ldum lsat VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 m=1 ad=0.765p as=0.765p pd=14.7u ps=14.7u
+xlsxc VDDP lsab lx VDD sg13_lv_pmos w=4.5u l=0.13u ng=15 m=1 ad=1.53p as=1.53p pd=19.2u ps=19.2u
+xlsxcn lx lsab VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 m=1 ad=0.765p as=0.765p pd=14.7u ps=14.7u
+xlsot lol ole lx VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=1.02p as=1.02p pd=16.2u ps=16.2u
+xlsotp lx oleb lol VDD sg13_lv_pmos w=4.5u l=0.13u ng=15 m=1 ad=1.53p as=1.53p pd=19.2u ps=19.2u
+xlsos VDDP lol loln VDD sg13_lv_pmos w=4.5u l=0.13u ng=15 m=1 ad=1.53p as=1.53p pd=19.2u ps=19.2u
+xlsosn loln lol VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=15 m=1 ad=1.02p as=1.02p pd=16.2u ps=16.2u
+xlsk1 VDDP loln lkp VDD sg13_lv_pmos w=2.25u l=0.13u ng=15 m=1 ad=0.765p as=0.315p pd=14.7u ps=8.7u
+xlsk2 lkp ole lol VDD sg13_lv_pmos w=2.25u l=0.13u ng=15 m=1 ad=0.315p as=0.765p pd=8.7u ps=14.7u
+xlsk3 lol oleb lkn VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 m=1 ad=0.765p as=0.315p pd=14.7u ps=8.7u
+xlsk4 lkn loln VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=15 m=1 ad=0.315p as=0.765p pd=8.7u ps=14.7u
+xlsrst lol clamp VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=15 m=1 ad=1.53p as=1.53p pd=19.2u ps=19.2u
+xlsdo VDDP loln ldout VDD sg13_lv_pmos w=18u l=0.13u ng=15 m=1 ad=6.12p as=6.12p pd=46.2u ps=46.2u
+xlsdon ldout loln VSS VSS sg13_lv_nmos w=9.0u l=0.13u ng=15 m=1 ad=3.06p as=3.06p pd=28.2u ps=28.2u
+* The 10 fF that the macro testbenches hang on each DOUT pin. The lumped amplifier reads the same
+* value in every read, so its output does not toggle and the load flops' pins are left out.
+cldout ldout VSS 150f
 
 * GATE LOADS OF COLUMNS 1 TO 15
 * Figures per column from the gate-charge runs at ss (fF): PG 0.289 with its source low and
@@ -122,17 +175,10 @@ clw12 wl12 VSS 3.65f
 clw13 wl13 VSS 3.65f
 clw14 wl14 VSS 3.65f
 clw15 wl15 VSS 3.65f
-* PRE_N: one precharge device and the equalizer, the other precharge device is the lumped one.
-clpre pre_n VSS 17.7f
-clsae sae VSS 28.5f
-cliso iso VSS 19.7f
-* OLE and LE drive an NMOS of 0.20 um and a PMOS of 0.15 um, OLEB and LEB a PMOS of 0.30 um and
-* an NMOS of 0.15 um.
-clole ole VSS 7.64f
-cloleb oleb VSS 9.48f
+* PRE_N, SAE, ISO, OLE, OLEB and CLAMP drive the lumped devices above. LE drives an NMOS of
+* 0.20 um and a PMOS of 0.15 um in each DIN latch, LEB a PMOS of 0.30 um and an NMOS of 0.15 um.
 clle le VSS 7.64f
 clleb leb VSS 9.48f
-clclamp clamp VSS 7.20f
 clwden wden VSS 34.5f
 * VGND: 32 PD sources a column by the budget (11.58 fF at 0 V), less the 16 that the lumped PDs
 * carry (0.362 fF each), is 5.79 fF a column.
