@@ -33,7 +33,7 @@ values.
 
 ## Runs
 
-`signoff sim signoff/haspr.toml access --corner C -j 1` on 5dc8cb0 (schematic periphery,
+`signoff sim signoff/haspr.toml access --corner C -j 1` on 9af784e (schematic periphery,
 sixteen extracted columns), two runs at a time with one thread each:
 
 | Corner | Errors | Access (ns) | Split at SAE, column 0 (mV) | SAE (ns) | Wall (min) |

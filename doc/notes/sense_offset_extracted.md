@@ -43,7 +43,7 @@ two cores) and about 29 s at tt, each including signoff's own set-up.
 | One extracted column in a read | 16.29 | 16.15 | -13.72 | 52.23 | 113.2 |
 
 The extracted column figures come from `signoff sim signoff/haspr.toml sa_offset --corner
-sf_1p08V_m20C --samples 40 -j 2` with the testbench of commit bfc8471. The ideal-source figures
+sf_1p08V_m20C --samples 40 -j 2` with the testbench of commit f7b32b5. The ideal-source figures
 are those of the note on the sense delay, which gives a mean of -6.9 mV at fs and -6.2 mV at tt
 without mismatch, and about 115 mV for the mean plus six sigma.
 
@@ -72,7 +72,7 @@ mean and 18 mV of sigma, and the mean takes more than its share.
 
 ### Symptom
 
-The first 40-sample run at sf (testbench of commit 590c3e0, pulse starting at 90% of PRE_N) gave
+The first 40-sample run at sf (testbench of commit ef429e6, pulse starting at 90% of PRE_N) gave
 a mean of 16.26 mV and a sigma of 16.12 mV, against the 12 mV allowed for the mean. Without mismatch the extracted
 column read 14.1 mV at sf and 13.9 mV at tt, while the same testbench on the schematic column
 read -1.7 mV at sf.
@@ -86,7 +86,7 @@ sense node, so its coupling counts about twice. The tail adds 59 aF on SAT and 3
 SAB needs BL to start higher to read a 1, which is a positive offset.
 
 Diagnostic runs at sf without mismatch, plain ngspice on the deck that signoff wrote for a
-nominal run of the testbench of commit 590c3e0 (extracted column), with one capacitor added at
+nominal run of the testbench of commit ef429e6 (extracted column), with one capacitor added at
 the top level:
 
 | Change | Offset (mV) |

@@ -12,7 +12,7 @@ macro has.
 We ran the read_mc testbench without samples and the access testbench at sf, all with extra
 `save` lines in scratch copies of the decks (schematic slice with extracted column 0, and the
 macro on sixteen extracted columns). The slice before is that of cdcdbcf, the slice after that of
-45ef50a, and the macro ran the vectors of 5dc8cb0. The table gives the times from the CLK edge at
+6085675, and the macro ran the vectors of 9af784e. The table gives the times from the CLK edge at
 the macro pin in ps, on the reads of column 0.
 
 | | Slice before | Macro | Slice after |
@@ -62,7 +62,7 @@ Split at SAE on column 0, without samples:
 
 The macro's figures come from the access testbench with the walk of the late-capture note, and
 its smallest split over seven reads is given at ss. The slice's figures come from the scratch
-read_mc decks. The committed read_mc testbench on 45ef50a prints the same smallest splits
+read_mc decks. The committed read_mc testbench on 6085675 prints the same smallest splits
 (211.6 mV at sf, 304.9 mV at ss). The slice's read of a 1 (row 15, its first read)
 is now 11 mV under the macro's smallest split at sf and 16 mV under it at ss, so the slice errs
 on the low side. Its wordline to SAE window is still up to 4 ps shorter than the macro's, because
@@ -71,7 +71,7 @@ which the macro does not show. We have not traced either.
 
 ## Mismatch runs
 
-`signoff sim signoff/haspr.toml read_mc --corner C --samples 40` on 45ef50a (schematic slice with
+`signoff sim signoff/haspr.toml read_mc --corner C --samples 40` on 6085675 (schematic slice with
 extracted column 0, fixed seeds):
 
 | Corner | Errors | Split at SAE (mV) | Sigma (mV) | SAE (ns) | Wall |
