@@ -3,6 +3,9 @@
 .include build/xschem/haspr_bitcell.spice
 .include spice/haspr_column.sp
 .option method=gear klu
+* The output latch in the sense amplifier floats while OLE is low, which made the operating point
+* singular at sf. rshunt (about a picoampere a node) is harmless here, as no current is measured.
+.option rshunt=1e12
 
 * SUPPLIES
 * VDDP comes through the header, so the latches and the LE drivers see its droop as in the macro.
@@ -238,14 +241,14 @@ foreach class_v 0 1 2 3
   foreach kind_v 0 1
     foreach direction_v 0 1
       if $kind_v = 0
-        set early_v = -0.4e-9
+        set early_v = -1.2e-9
         set late_v = 0.88e-9
       else
-        set early_v = -0.88e-9
+        set early_v = -1.28e-9
         set late_v = 0.4e-9
       end
 
-      repeat 8
+      repeat 9
         let vsup = $vsup_v
         let half = 0.5 * vsup
         let class = $class_v
