@@ -566,13 +566,21 @@ C {lab_pin.sym} 1420 -30 0 1 {name=l913 lab=nn}
 C {lab_pin.sym} 1380 0 0 0 {name=l914 lab=ACCB}
 C {lab_pin.sym} 1420 30 0 1 {name=l915 lab=VSS}
 C {lab_pin.sym} 1420 0 0 1 {name=l916 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MPN4 l=0.13u w=3.6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=MPN4 l=0.13u w=3.6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.816p pd=6.16u as=0.816p ps=6.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1720 -130 0 1 {name=l917 lab=VDDP}
-C {lab_pin.sym} 1680 -100 0 0 {name=l918 lab=LEB}
-C {lab_pin.sym} 1720 -70 0 1 {name=l919 lab=LE}
-C {lab_pin.sym} 1720 -100 0 1 {name=l920 lab=VDD}
+C {lab_pin.sym} 1720 -230 0 1 {name=l917 lab=VDDP}
+C {lab_pin.sym} 1680 -200 0 0 {name=l918 lab=LEB}
+C {lab_pin.sym} 1720 -170 0 1 {name=l919 lab=lep}
+C {lab_pin.sym} 1720 -200 0 1 {name=l920 lab=VDD}
+T {NOR of LEB and the pin: LE falls one stage after the clock edge, well before LEB rises} 1740 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MPN5 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+ad=0.408p pd=3.08u as=0.816p ps=6.16u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1720 -130 0 1 {name=l925 lab=lep}
+C {lab_pin.sym} 1680 -100 0 0 {name=l926 lab=CLK}
+C {lab_pin.sym} 1720 -70 0 1 {name=l927 lab=LE}
+C {lab_pin.sym} 1720 -100 0 1 {name=l928 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=MNN4 l=0.13u w=1.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.408p pd=3.76u as=0.408p ps=3.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -580,3 +588,10 @@ C {lab_pin.sym} 1720 -30 0 1 {name=l921 lab=LE}
 C {lab_pin.sym} 1680 0 0 0 {name=l922 lab=LEB}
 C {lab_pin.sym} 1720 30 0 1 {name=l923 lab=VSS}
 C {lab_pin.sym} 1720 0 0 1 {name=l924 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=MNN5 l=0.13u w=2.4u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.544p pd=4.36u as=0.544p ps=4.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1920 -30 0 1 {name=l929 lab=LE}
+C {lab_pin.sym} 1880 0 0 0 {name=l930 lab=CLK}
+C {lab_pin.sym} 1920 30 0 1 {name=l931 lab=VSS}
+C {lab_pin.sym} 1920 0 0 1 {name=l932 lab=VSS}

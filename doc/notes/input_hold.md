@@ -1,0 +1,55 @@
+# Input hold against the host flops
+
+## Symptom
+
+The input_hold testbench (`benches/input_hold.sp`) times every input latch against the host's own
+flops. It holds the control latches, the timing block, the sixteen row decoders and one extracted
+column, with the loads of the other fifteen columns from the one-column slice. Pins are PWL
+sources behind the host's 50 ohm and 3 fF, and the clock comes through a kit sg13g2_buf_8 with
+the clock load of 40 host flops. Two kit sg13g2_dfrbpq_1 on the same clock give the host's
+clock-to-output. For each class of pin (CE, WE, ADDR, DIN) and each direction, a bisection in the
+control block finds the earliest launch after the edge that leaves the latched value and its
+outcome alone (hold), and the latest launch before the edge that is captured with the right
+wordline or pulse (setup). `haspr/input_hold.py` takes the worst direction of each class and
+prints slack_ns, the faster flop edge less the longest hold.
+
+The first runs, `signoff sim signoff/haspr.toml input_hold --corner C -j 1` on commit 39fb59d
+(timing block and latches from the schematic, extracted column), gave a slack below the 0.1 ns
+of the input_hold_slack row at both corners run. Times are in ns from the clock edge at the pin.
+
+| Corner | tcq | Hold CE | Hold WE | Hold ADDR | Hold DIN | Setup CE | Setup WE | Setup ADDR | Setup DIN | Slack |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.192 | 0.145 | 0.085 | 0.075 | -0.015 | 0.145 | 0.140 | 0.265 | 0.260 | 0.047 |
+| fs | 0.243 | 0.205 | 0.115 | 0.110 | -0.010 | 0.200 | 0.195 | 0.375 | not reached | 0.038 |
+
+The fs run was stopped by its 10-minute limit during the last DIN setup bisection, after every
+hold bisection had finished. The other three corners were not run on this commit.
+
+## Cause
+
+Every worst hold came from a rising pin. A rising pin pulls the NAND output of the latch low,
+and a falling level passes the NMOS half of the pass gate, which LE closes. LE was the inverse
+of LEB, three stages after the pin. In a plain read of row 0 in the same testbench at fs, LEB
+rose 0.33 ns after the edge but LE fell only 0.57 ns after it, because it carries about 100 fF
+of line and latch gates. A falling pin needs the PMOS half, which LEB had already closed, so its
+hold was -0.075 ns or less in every class.
+
+The DIN latch, the drawn copy inside the column, held about 0.09 ns better than the control
+latches at both corners. We did not look into why.
+
+## Fix
+
+The LE inverter of the timing block is now a NOR of LEB and the clock pin. An NMOS of 2.4 um
+driven from the pin pulls LE low one stage after the edge, and the PMOS of the pin sits in
+series with the old pull-up, so LE still rises after LEB falls. The rest of the timing block,
+the latches and the column are unchanged. In the plain read at fs, LE now falls 0.16 ns after
+the edge, LEB rises 0.34 ns after it (0.01 ns later, from the pin's extra load) and wordline 0
+rises 0.780 ns after it against 0.778 ns before.
+
+After the fix, hold is negative in every class and direction, and setup grows by about the time
+that LE gained. The bisection brackets were widened to -1.2 to 0.88 ns (hold) and -1.28 to 0.4 ns
+(setup), nine steps each, about 4 ps.
+
+| Corner | tcq | Hold CE | Hold WE | Hold ADDR | Hold DIN | Setup CE | Setup WE | Setup ADDR | Setup DIN | Slack |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fs | 0.245 | -0.160 | -0.168 | -0.184 | -0.306 | 0.266 | 0.273 | 0.384 | 0.397 | 0.405 |
