@@ -46,10 +46,40 @@ the latches and the column are unchanged. In the plain read at fs, LE now falls 
 the edge, LEB rises 0.34 ns after it (0.01 ns later, from the pin's extra load) and wordline 0
 rises 0.780 ns after it against 0.778 ns before.
 
-After the fix, hold is negative in every class and direction, and setup grows by about the time
-that LE gained. The bisection brackets were widened to -1.2 to 0.88 ns (hold) and -1.28 to 0.4 ns
-(setup), nine steps each, about 4 ps.
+After the fix, hold is negative in every class and direction at every corner, and setup grows
+by about the time that LE gained, which the 10 ns low phase easily covers. The bisection
+brackets were widened to -1.2 to 0.88 ns (hold) and -1.28 to 0.4 ns (setup), nine steps each,
+about 4 ps. `.option rshunt=1e12` was added because the operating point at sf was singular on
+the floating output latch of the sense amplifier.
+
+Runs of `signoff sim signoff/haspr.toml input_hold --corner C -j 1` on commit 99d7803 (fs on
+b0d8a37 without the rshunt option, same timing netlist), extracted column:
 
 | Corner | tcq | Hold CE | Hold WE | Hold ADDR | Hold DIN | Setup CE | Setup WE | Setup ADDR | Setup DIN | Slack |
 |---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.193 | -0.123 | -0.128 | -0.140 | -0.229 | 0.214 | 0.217 | 0.286 | 0.315 | 0.316 |
+| ss | 0.321 | -0.156 | -0.164 | -0.184 | -0.327 | 0.283 | 0.286 | 0.473 | 0.440 | 0.477 |
+| ff | 0.132 | -0.111 | -0.115 | -0.128 | -0.193 | 0.187 | 0.191 | 0.240 | 0.269 | 0.243 |
+| sf | 0.248 | -0.123 | -0.128 | -0.144 | -0.245 | 0.250 | 0.253 | 0.325 | 0.374 | 0.371 |
 | fs | 0.245 | -0.160 | -0.168 | -0.184 | -0.306 | 0.266 | 0.273 | 0.384 | 0.397 | 0.405 |
+
+The worst hold is now a falling pin at every corner and the CE latch holds least, so ff, where
+the host flop is fastest, has the least slack. The falling pin's hold also improved (from -0.075
+to -0.160 ns for CE at fs), most likely because the NMOS half had passed part of a rising level
+until LE fell.
+
+Each corner costs 11 to 14 CPU minutes, beside three other workers' runs. Of about 5 s a step,
+some 2.5 s is the operating point, which needs dynamic gmin stepping at every corner.
+
+The access testbench, `signoff sim signoff/haspr.toml access --corner C -j 1` (sixteen extracted
+columns), still reads every word. The runs before the fix used the timing netlist of commit
+39fb59d and those after it the netlist of 99d7803.
+
+| Corner | Timing block | Errors | Access | SAE | Split at SAE | VDDP droop |
+|---|---|---|---|---|---|---|
+| sf | before | 0 | 1.739 ns | 0.971 ns | 217.5 mV | 25.2 mV |
+| sf | after | 0 | 1.732 ns | 0.966 ns | 219.5 mV | 24.8 mV |
+| fs | before | 0 | 1.744 ns | 1.019 ns | 389.1 mV | 29.9 mV |
+| fs | after | 0 | 1.743 ns | 1.015 ns | 389.9 mV | 29.6 mV |
+
+The other macro testbenches were not run on the new timing block.
