@@ -3,8 +3,8 @@
 .include build/xschem/haspr_bitcell.spice
 .include spice/haspr_column.sp
 .option method=gear klu
-* The output latch in the sense amplifier floats while OLE is low, which made the operating point
-* singular at sf. rshunt (about a picoampere a node) is harmless here, as no current is measured.
+* Without rshunt the operating point at sf was singular at the sense amplifier's output latch
+* (xsa_ol). About a picoampere a node is harmless here, as no current is measured.
 .option rshunt=1e12
 
 * SUPPLIES

@@ -3,7 +3,7 @@
 ## Symptom
 
 The input_hold testbench (`benches/input_hold.sp`) times every input latch against the host's own
-flops. It holds the control latches, the timing block, the sixteen row decoders and one extracted
+flops. It contains the control latches, the timing block, the sixteen row decoders and one extracted
 column, with the loads of the other fifteen columns from the one-column slice. Pins are PWL
 sources behind the host's 50 ohm and 3 fF, and the clock comes through a kit sg13g2_buf_8 with
 the clock load of 40 host flops. Two kit sg13g2_dfrbpq_1 on the same clock give the host's
@@ -29,31 +29,32 @@ hold bisection had finished. The other three corners were not run on this commit
 
 Every worst hold came from a rising pin. A rising pin pulls the NAND output of the latch low,
 and a falling level passes the NMOS half of the pass gate, which LE closes. LE was the inverse
-of LEB, three stages after the pin. In a plain read of row 0 in the same testbench at fs, LEB
-rose 0.33 ns after the edge but LE fell only 0.57 ns after it, because it carries about 100 fF
+of LEB, three stages after the pin. In a plain ngspice run of the testbench's first step alone
+(a plain read of row 0) at fs, LEB rose 0.33 ns after the edge but LE fell only 0.57 ns after it, because it carries about 100 fF
 of line and latch gates. A falling pin needs the PMOS half, which LEB had already closed, so its
 hold was -0.075 ns or less in every class.
 
-The DIN latch, the drawn copy inside the column, held about 0.09 ns better than the control
-latches at both corners. We did not look into why.
+The DIN latch, the drawn copy inside the column, held 0.09 to 0.12 ns better than the ADDR
+latches. We did not look into why.
 
 ## Fix
 
 The LE inverter of the timing block is now a NOR of LEB and the clock pin. An NMOS of 2.4 um
 driven from the pin pulls LE low one stage after the edge, and the PMOS of the pin sits in
 series with the old pull-up, so LE still rises after LEB falls. The rest of the timing block,
-the latches and the column are unchanged. In the plain read at fs, LE now falls 0.16 ns after
+the latches and the column are unchanged. In the same plain read at fs, LE now falls 0.16 ns after
 the edge, LEB rises 0.34 ns after it (0.01 ns later, from the pin's extra load) and wordline 0
 rises 0.780 ns after it against 0.778 ns before.
 
-After the fix, hold is negative in every class and direction at every corner, and setup grows
-by about the time that LE gained, which the 10 ns low phase easily covers. The bisection
+After the fix, hold is negative in every class and direction at every corner. Setup grew where
+the NMOS half had set it (CE on a rising pin, from -0.17 to 0.27 ns at fs), and the longest
+setup is 0.47 ns (ADDR at ss), against a 10 ns low phase. The bisection
 brackets were widened to -1.2 to 0.88 ns (hold) and -1.28 to 0.4 ns (setup), nine steps each,
-about 4 ps. `.option rshunt=1e12` was added because the operating point at sf was singular on
-the floating output latch of the sense amplifier.
+about 4 ps. `.option rshunt=1e12` was added because the operating point at sf was singular at
+the output latch node of the sense amplifier, and the run gave no figure.
 
-Runs of `signoff sim signoff/haspr.toml input_hold --corner C -j 1` on commit 99d7803 (fs on
-b0d8a37 without the rshunt option, same timing netlist), extracted column:
+Runs of `signoff sim signoff/haspr.toml input_hold --corner C -j 1` on commit 99d7803, extracted
+column. An earlier fs run with the same timing netlist but without rshunt gave the same figures.
 
 | Corner | tcq | Hold CE | Hold WE | Hold ADDR | Hold DIN | Setup CE | Setup WE | Setup ADDR | Setup DIN | Slack |
 |---|---|---|---|---|---|---|---|---|---|---|
