@@ -13,7 +13,7 @@ outcome alone (hold), and the latest launch before the edge that is captured wit
 wordline or pulse (setup). `haspr/input_hold.py` takes the worst direction of each class and
 prints slack_ns, the faster flop edge less the longest hold.
 
-The first runs, `signoff sim signoff/haspr.toml input_hold --corner C -j 1` on commit 39fb59d
+The first runs, `signoff sim signoff/haspr.toml input_hold --corner C -j 1` on commit 0a6d5fa
 (timing block and latches from the schematic, extracted column), gave a slack below the 0.1 ns
 of the input_hold_slack row at both corners run. Times are in ns from the clock edge at the pin.
 
@@ -53,7 +53,7 @@ brackets were widened to -1.2 to 0.88 ns (hold) and -1.28 to 0.4 ns (setup), nin
 about 4 ps. `.option rshunt=1e12` was added because the operating point at sf was singular at
 the output latch node of the sense amplifier, and the run gave no figure.
 
-Runs of `signoff sim signoff/haspr.toml input_hold --corner C -j 1` on commit 99d7803, extracted
+Runs of `signoff sim signoff/haspr.toml input_hold --corner C -j 1` on commit 02c79c9, extracted
 column. An earlier fs run with the same timing netlist but without rshunt gave the same figures.
 
 | Corner | tcq | Hold CE | Hold WE | Hold ADDR | Hold DIN | Setup CE | Setup WE | Setup ADDR | Setup DIN | Slack |
@@ -74,7 +74,7 @@ some 2.5 s is the operating point, which needs dynamic gmin stepping at every co
 
 The access testbench, `signoff sim signoff/haspr.toml access --corner C -j 1` (sixteen extracted
 columns), still reads every word. The runs before the fix used the timing netlist of commit
-39fb59d and those after it the netlist of 99d7803.
+0a6d5fa and those after it the netlist of 02c79c9.
 
 | Corner | Timing block | Errors | Access | SAE | Split at SAE | VDDP droop |
 |---|---|---|---|---|---|---|
