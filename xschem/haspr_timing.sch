@@ -155,15 +155,15 @@ C {lab_pin.sym} 1180 -1150 0 0 {name=l87 lab=ACCB}
 C {lab_pin.sym} 1220 -1120 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 1220 -1150 0 1 {name=l89 lab=VSS}
 T {SENSE AND WRITE DELAY CHAINS} 1600 -1650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1500 0 0 {name=MPS[7:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1500 0 0 {name=MPS[7:0] l=0.14u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1620 -1530 0 1 {name=l90 lab=VDDP}
 C {lab_pin.sym} 1580 -1500 0 0 {name=l91 lab=sd[7:1],ACC}
 C {lab_pin.sym} 1620 -1470 0 1 {name=l92 lab=A1,sd[7:1]}
 C {lab_pin.sym} 1620 -1500 0 1 {name=l93 lab=VDD}
-T {fixed sense delay: eight minimum inverters track the decoder and wordline driver} 1640 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1400 0 0 {name=MNS[7:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {fixed sense delay: eight inverters at 0.14 um, so a cell three sigma weak still splits 120 mV at sf} 1640 -1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1400 0 0 {name=MNS[7:0] l=0.14u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.051p pd=0.98u as=0.051p ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1620 -1430 0 1 {name=l94 lab=A1,sd[7:1]}
