@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNERS := tt_1p20V_25C:tt:25:1.20 ss_1p08V_m20C:ss:-20:1.08 ff_1p32V_85C:ff:85:1.32 \
            sf_1p08V_m20C:sf:-20:1.08 fs_1p08V_85C:fs:85:1.08
 
-.PHONY: all deps netlists layout extract png vectors depletion rules test function crossings clean
+.PHONY: all deps netlists layout extract png vectors depletion rules test function crossings pin-timing clean
 all: deps netlists layout seq seq-flow seq-final-spice vectors depletion
 
 deps:
@@ -91,6 +91,10 @@ crossings: deps netlists seq seq-final-spice layout vectors
 	signoff sim signoff/haspr.toml sleep snm $(FF_HOT_LOW) --samples 0 --out build/crossings/ff_hot_low_sleep -j 2
 	signoff sim signoff/haspr.toml read_mc $(SS_HOT) --samples 40 --out build/crossings/ss_hot_read -j 2
 	signoff sim signoff/haspr.toml read_mc $(FF_HOT_LOW) --samples 40 --out build/crossings/ff_hot_low_read -j 2
+
+# Setup and hold of every input class at the five corners, for the datasheet
+pin-timing: deps netlists layout
+	signoff sim signoff/haspr.toml input_setup --out build/pin_timing -j 2
 
 clean:
 	rm -rf build

@@ -58,12 +58,14 @@ def boundary(kind, series):
     return max(before)
 
 
-def figures(tcq, steps):
+def figures(tcq, steps, kinds=KINDS):
     """Hold and setup time of each class (worst direction), clock-to-output and slack in ns."""
+    if "hold" not in kinds:
+        raise StepError("the slack needs the hold steps")
     result = {}
     detail = []
     for name in CLASSES:
-        for kind in KINDS:
+        for kind in kinds:
             worst = None
             for direction in DIRECTIONS:
                 series = steps.get((name, kind, direction))
@@ -87,10 +89,14 @@ def figures(tcq, steps):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("steps", help="input_hold.dat written by the testbench")
+    parser.add_argument("--kinds", default="hold,setup", help="hold, or hold,setup")
     args = parser.parse_args(argv)
+    kinds = tuple(args.kinds.split(","))
+    if any(kind not in KINDS for kind in kinds):
+        parser.error(f"unknown kind in '{args.kinds}'")
     try:
         tcq, steps = read_steps(args.steps)
-        result, detail = figures(tcq, steps)
+        result, detail = figures(tcq, steps, kinds)
     except (OSError, StepError) as error:
         print(f"input_hold: {error}", file=sys.stderr)
         return 1

@@ -85,3 +85,21 @@ def test_unbracketed_series_fails(tmp_path):
     lines = [line for line in path.read_text().splitlines() if not line.startswith("step 2 0 1 ") or " 1 12.5" in line]
     path.write_text("\n".join(lines) + "\n")
     assert input_hold.main([str(path)]) == 1
+
+
+# HOLD ONLY
+def test_hold_only_needs_no_setup_steps(tmp_path, capsys):
+    path = write_steps(tmp_path)
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("step") or line.split()[2] == "0"]
+    path.write_text("\n".join(lines) + "\n")
+    assert input_hold.main([str(path), "--kinds", "hold"]) == 0
+    out = capsys.readouterr().out
+    assert "hold_we_ns = 0.3600" in out
+    assert "slack_ns = -0.1100" in out
+    assert "setup_" not in out
+    assert input_hold.main([str(path)]) == 1
+
+
+def test_unknown_kind_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        input_hold.main([str(write_steps(tmp_path)), "--kinds", "hold,stup"])
