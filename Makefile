@@ -93,8 +93,9 @@ crossings: deps netlists seq seq-final-spice layout vectors
 	signoff sim signoff/haspr.toml read_mc $(FF_HOT_LOW) --samples 40 --out build/crossings/ff_hot_low_read -j 2
 
 # Setup and hold of every input class at the five corners, for the datasheet
+PIN_JOBS ?= 2
 pin-timing: deps netlists layout
-	signoff sim signoff/haspr.toml input_setup --out build/pin_timing -j 2
+	signoff sim signoff/haspr.toml input_setup --out build/pin_timing -j $(PIN_JOBS)
 
 clean:
 	rm -rf build
