@@ -243,10 +243,10 @@ Fourth review
 -------------
 
 The fourth review read the macro as landed, with its drawn column, model, sequencer flow and
-faults. The findings entered here are those on CI time, the model and the start-up testbench.
-The others (sense margin and offset, the drawn sense amplifier, latch enables, input hold, the
-array's edge, cell area, crossings, the replica bitline, dummy cells and the wordline's fall) are
-entered when their fixes are built.
+faults. The findings entered here are those on CI time, the model, the start-up testbench, the
+sense margin and offset, input hold and the crossings. The others (the drawn sense amplifier,
+latch enables, the array's edge, cell area, the replica bitline, dummy cells and the wordline's
+fall) are entered when their fixes are built.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +257,46 @@ entered when their fixes are built.
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - 21
+     - The sense margin was never run with mismatch where it is smallest. The only mismatch read
+       was at ss, on a slice that split 25 to 30 mV more than the macro at sf.
+     - high
+     - The slice fired SAE late, because fifteen tails were a grounded capacitor, and its VDDP
+       was not the cause (the note on the slice's late SAE). The slice now carries a lumped
+       sense amplifier with fifteen tail devices, and splits 11 mV below the macro at sf and
+       16 mV below it at ss. Its 40 samples at sf then split 207.8 mV on average with a sigma of
+       34.8 mV, so a cell three sigma weak left 103 mV against the 120 mV of the offset. The
+       chain went from 0.13 to 0.14 um, for 26 to 36 ps of access (the note on the sense margin
+       at sf).
+     - ``read_mismatch_sf`` (errors, 40 samples at sf) and the stretch row ``read_split_sf``
+       (smallest split, at least 120 mV). After the change the 40 samples at sf split 204.2 to
+       356.0 mV, 272.3 mV on average with a sigma of 33.5 mV, with every word correct
+       (``signoff sim`` on 78eaf26).
+   * - 22
+     - The offset that sizes the sense chain came from ideal bitline sources and PWL sense
+       enables on the schematic amplifier, and no row ran it.
+     - medium
+     - ``sa_offset`` now reads one extracted column from its own precharged bitlines, one
+       bitline falling as in a read, with SAE and ISO from the timing block. At sf over 40
+       samples the offset is 16.3 mV on average with a sigma of 16.2 mV, so the mean plus six
+       sigma is 113 mV. The mean comes from the layout, where SAB couples 281 aF to its
+       inverter's output and SAT 73 aF to the dummy's (the note on the sense offset on the
+       extracted column). The drawn column is not changed here.
+     - ``sense_offset_sigma`` (at most 18 mV, met) and ``sense_offset_mean`` (within 12 mV,
+       pending at 16.3 mV until the sense amplifier is redrawn). signoff has no mean-plus-six-
+       sigma statistic, so the two rows split the 120 mV between them.
+   * - 25
+     - The input hold race was unmeasured, and the access vectors could not see a late capture.
+     - high
+     - ``input_hold`` times each input class against two kit flip-flops on the same clock. On
+       the old timing block the slack was 0.047 ns at tt and 0.038 ns at fs, because LE, with
+       about 100 fF of line, fell 0.57 ns after the edge at fs. LE is now a NOR of LEB and the
+       clock pin, and falls 0.16 ns after the edge. The slack is 0.24 to 0.48 ns at the five
+       corners (the note on the input hold race). The access vectors walk one address bit at a
+       time over an address checkerboard and read back every row that a late ADDR or WE could
+       reach, which a word-level replay in the vector tests checks (the note on late captures).
+     - ``input_hold_slack`` (at least 0.1 ns, every corner); the access row with the new
+       vectors; setup and hold in the datasheet from ``make pin-timing``.
    * - 26
      - The model-moving fault was caught by the transistors, not by the model: ``model_read``
        added the transistors' wrong words to the model's flagged reads, and the fault reran the
@@ -305,6 +345,18 @@ entered when their fixes are built.
        written by ``python3 -m haspr.model_defaults`` from the tt model bench at commit ade1ee2,
        which the comment above them names.
      - ``tests/test_model_defaults.py``; the README and the note on the model's parameter file.
+   * - 33
+     - Crossings were partly run: hold, sleep and the read mismatch had not been run at the hot
+       low-supply crossings.
+     - low
+     - ``make crossings`` also runs the hold margin (40 samples), the sleep testbench and
+       read_mc (40 samples) at slow devices, 1.08 V and 85 C, and at fast devices, 1.08 V and
+       85 C. Every figure met its row where the row applies: hold margin 287.5 mV at least
+       (fast, hot), wake 42.42 ns at most, 0 wrong reads, and a split at SAE of 291.5 mV at
+       least. The retention current was 447.7 nA at fast devices, 1.08 V and 85 C, recorded
+       only, since its limit is set at tt. The passives-against-transistors crossing was not
+       run, because ``--at`` cannot change the passives.
+     - The crossings record in ``doc/``, outside CI.
    * - 35
      - The CI levers did not close the budget once the new work was counted.
      - high

@@ -112,9 +112,35 @@ The sleep testbench splits the retention current at tt, 1.2 V and 85 C by block:
 header and its driver 18.9 nA, clamp buffer 0.3 nA, sequencer 18.1 nA, input pins 0.15 nA. VGND
 settles at 221 to 298 mV over the corners before every wake. While sixteen columns read, VDDP
 droops at most 48 mV behind the header and VGND bounces at most 14 mV (access testbench, ff).
-The access testbench prints the bitline split at SAE for column 0: 217 mV at sf, the corner where
-the sense chain is fastest against the cell, against about 115 mV for six sigma of the sense
-amplifier's offset plus its mean (the sense-delay note).
+
+### Sense margin
+
+The sense chain is sized so that a cell three sigma below nominal still splits the bitlines by
+the sense amplifier's mean offset plus six sigma, 120 mV, at sf. The offset is measured on one
+extracted column in a read (`sa_offset`), and the split on column 0 of the macro (access
+testbench) and on the one-column slice over 40 samples (read_mc). The figures come from
+`signoff sim` runs on 78eaf26, which has the same netlists and testbenches as the CI run.
+
+| Corner | Split at SAE, access (mV) | Offset without mismatch (mV) |
+|---|---|---|
+| tt_1p20V_25C | 441.0 | 13.9 |
+| ss_1p08V_m20C | 370.7 | 14.9 |
+| ff_1p32V_85C | 490.3 | 11.3 |
+| sf_1p08V_m20C | 291.3 | 14.3 |
+| fs_1p08V_85C | 472.8 | 12.2 |
+
+The offsets without mismatch come from the same testbench on f7b32b5, before the chain change.
+At sf, 40 samples of the offset give a mean of 16.3 mV and a sigma of 16.2 mV, so the mean plus six
+sigma is 113 mV. The 40 read_mc samples at sf split 204.2 to 356.0 mV (mean 272.3 mV, sigma
+33.5 mV), and three sigma below the mean is 172 mV. The split less the offset, as one
+distribution, is 6.9 sigma from zero. The chain was lengthened from 0.13 to 0.14 um for that
+margin, which cost 26 to 36 ps of access (the note on the sense margin at sf).
+
+The mean offset comes from the drawn sense amplifier, where SAB couples 281 aF to its
+inverter's output and SAT 73 aF to the dummy's (the note on the sense offset on the extracted
+column). The `sense_offset_mean` row, 12 mV, is pending until the amplifier is redrawn. signoff
+has no mean-plus-six-sigma statistic, so the 120 mV is split into a mean of 12 mV and a sigma
+of 18 mV, and the sigma row is met.
 
 ## Ports
 
@@ -189,8 +215,10 @@ Icarus, Magic, Netgen, KLayout and `signoff` come with the machine image):
 `signoff run signoff/haspr.toml` runs every row at every corner, which `.ci/run` does on every
 landing, after `signoff run signoff/haspr_column.toml` for the drawn column. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
-list. `make crossings` runs the access and butterfly testbenches at the two crossings outside the
-corners (recorded in `doc/crossings.md`). `make sweeps` runs the behavioural model's block runs
+list. `make crossings` runs the access and butterfly testbenches at two crossings outside the
+corners, and the hold margin, sleep and read_mc testbenches at the hot low-supply crossings
+(recorded in `doc/crossings.md`). `make pin-timing` runs the setup and hold testbench at the
+five corners, for the datasheet's pin timing. `make sweeps` runs the behavioural model's block runs
 over VDD and temperature at every corner (outside CI, about 35 runs, tables in `doc/sweeps/`
 with the run that made them, which came before the block runs moved behind the header), and `make plots` draws the datasheet's curves. `make all` takes the sequencer through the kit's stock OpenROAD
 flow (`make seq-flow`), whose reports `seq_flow` reads; the macro testbenches simulate the
@@ -230,8 +258,10 @@ nodes that it reads. The last column is the largest resident size that `/usr/bin
 | `startup` | 5 | 24 clock edges from the supply ramp, a 200 ns sleep before the first access | 4, TMAX 100 ps | 14.0 to 15.4 | 75 | 375 MB (five corners) |
 | `model` (command) | 5 | block runs (control path, cell charge and sense runs on sixteen extracted columns behind the header, 40 offset samples, sleep, sequencer), the model in Icarus, one transistor access of 7 clock edges | 1 | 14.1 to 15.6 | 74 | not measured |
 | `sleep` | 6 | 12 clock edges and one 6 ms sleep | 3 | 8.5 to 8.9 | 52 | 371 MB (tt, ff) |
-| `access` | 5 | 14 clock edges, writes and reads | 1 | 8.1 to 9.4 | 44 | 371 MB (sf) |
-| `read_mc` | 40 | 4.5 cycles on the one-column slice | 1 | 0.7 to 1.0 | 34 | 112 MB (ss, four samples) |
+| `access` | 5 | 18 clock edges, the walk of writes and reads | 1 | 11.7 to 13.0 (`signoff sim`, eight runs at once) | 62 | 371 MB (sf) |
+| `read_mc` | 80, 40 at ss and 40 at sf | 4.5 cycles on the one-column slice | 1 | 0.7 to 1.3 (sf, `signoff sim`) | 75 | 112 MB (ss, four samples) |
+| `input_hold` | 5 | 72 hold steps of 4.6 ns, each from an operating point | default | about 10 (ff, `signoff sim`, eight runs at once) | 50 | not measured |
+| `sa_offset` | 40, at sf | a timing read and 12 bisection reads of one extracted column | default | 0.43 (`signoff sim`, two at once) | 17 | not measured |
 | `hold` | 40 | one settled array, then a DC sweep | 1 | 0.4 to 0.7 | 22 | not measured |
 | `function` | 1 | 36 clock edges from a preload | 3 | 17.4 | 17 | 372 MB (tt) |
 | `model_flag` (command) | 1, at sf | the block runs and the model, no transistor access | 1 | 11.1 | 11 | not measured |
