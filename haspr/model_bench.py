@@ -405,7 +405,9 @@ def mismatch_header(header_text, seed):
 
 
 def offset_deck(header_file, cells):
-    body = (ROOT / "benches" / "sa_offset.sp").read_text().splitlines()[1:]
+    # The model keeps the ideal-source offset deck: the sa_offset testbench on the extracted
+    # column costs about 26 s a sample, 17 minutes for the model's 40 at every corner.
+    body = (ROOT / "benches" / "model_offset.sp").read_text().splitlines()[1:]
     return "\n".join(["* Model block: sense amplifier offset on one mismatch sample",
                       f".include {Path(header_file).resolve()}", f".include {Path(cells).resolve()}", *body]) + "\n"
 
