@@ -266,7 +266,7 @@ fall) are entered when their fixes are built.
        sense amplifier with fifteen tail devices, and splits 11 mV below the macro at sf and
        16 mV below it at ss. Its 40 samples at sf then split 207.8 mV on average with a sigma of
        34.8 mV, so a cell three sigma weak left 103 mV against the 120 mV of the offset. The
-       chain went from 0.13 to 0.14 um, for 26 to 36 ps of access (the note on the sense margin
+       chain went from 0.13 to 0.14 um, for 24 to 33 ps of access (the note on the sense margin
        at sf).
      - ``read_mismatch_sf`` (errors, 40 samples at sf) and the stretch row ``read_split_sf``
        (smallest split, at least 120 mV). After the change the 40 samples at sf split 204.2 to
@@ -278,12 +278,12 @@ fall) are entered when their fixes are built.
      - medium
      - ``sa_offset`` now reads one extracted column from its own precharged bitlines, one
        bitline falling as in a read, with SAE and ISO from the timing block. At sf over 40
-       samples the offset is 16.3 mV on average with a sigma of 16.2 mV, so the mean plus six
-       sigma is 113 mV. The mean comes from the layout, where SAB couples 281 aF to its
+       samples the offset is 15.9 mV on average with a sigma of 16.6 mV in the CI run of
+       fbc84e1, so the mean plus six sigma is 115.5 mV. The mean comes from the layout, where SAB couples 281 aF to its
        inverter's output and SAT 73 aF to the dummy's (the note on the sense offset on the
        extracted column). The drawn column is not changed here.
      - ``sense_offset_sigma`` (at most 18 mV, met) and ``sense_offset_mean`` (within 12 mV,
-       pending at 16.3 mV until the sense amplifier is redrawn). signoff has no mean-plus-six-
+       pending at 15.9 mV until the sense amplifier is redrawn). signoff has no mean-plus-six-
        sigma statistic, so the two rows split the 120 mV between them.
    * - 25
      - The input hold race was unmeasured, and the access vectors could not see a late capture.

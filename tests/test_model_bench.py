@@ -281,3 +281,14 @@ def test_control_deck_loads_the_clock_as_the_macro_bench():
     text = bench.control_deck("/run/header.spice", "/run/cells.spice", 1.2)
     assert sum(" clk 0 vdd vdd 0 sg13g2_dfrbpq_1" in line for line in text.splitlines()) == 41
     assert "haspr_header" in text and not any(line.startswith("vddp ") for line in text.splitlines())
+
+
+def test_offset_deck_takes_its_cells_from_signoff(tmp_path):
+    # The block run has only the header and netlist that signoff gives the command, so the deck
+    # must include no project cell of its own and must print the figure the bench reads.
+    deck = bench.offset_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
+    includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert includes == [f".include {(tmp_path / 'header.spice').resolve()}",
+                        f".include {(tmp_path / 'cells.spice').resolve()}"]
+    assert "haspr_senseamp" in deck
+    assert "offset_mv" in deck

@@ -30,10 +30,10 @@ devices at each corner.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit
-9f568f8, with an empty HOME), unless the row says otherwise. Its testbenches simulate the same
-netlists as the CI runs of b945019 and de2c2cf. Where a testbench kept its content, it repeats
-their figures. The macro testbenches simulate
+Every figure below comes from the CI run of 2026-12-27 (`.ci/run` on a clean clone of commit
+fbc84e1, with an empty HOME), unless the row says otherwise. In that run the model bench failed
+before its first figure, because its offset block run read the new `sa_offset` deck (fixed in
+255fee9), so the model rows come from `signoff sim` runs on 255fee9. The macro testbenches simulate
 sixteen columns extracted from the drawn layout (Magic, capacitance only). The rest of the macro
 (input latches, decoder, timing, footer, header, and the sequencer in kit cells from Yosys) is
 simulated from its schematic, with estimates only for the wires outside the columns. signoff's
@@ -44,19 +44,24 @@ are in `signoff/pending`.
 
 | Row | Limit | Worst | Range over the runs | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical (errors) | 0 | 0 at tt | one run, access 1.364 ns | extracted columns | met |
+| function_typical (errors) | 0 | 0 at tt | one run, access 1.393 ns | extracted columns | met |
 | retention (errors) | 0 | 0 | 0 wrong words in 32 reads at each of the five corners; VGND settled at 221 to 298 mV before each wake | extracted columns | met |
 | startup (errors) | 0 | 0 | 0 wrong words in 5 reads at each of the five corners, after a sleep entered before the first access; the write on the ignored edge m+1 is ignored | extracted columns | met |
-| retention_current, tt 1.2 V 85 C | 200 nA | 74.5 nA | one run | extracted columns | met |
-| retention_current_stretch | 80 nA | 74.5 nA | one run | extracted columns | met |
+| retention_current, tt 1.2 V 85 C | 200 nA | 74.6 nA | one run | extracted columns | met |
+| retention_current_stretch | 80 nA | 74.6 nA | one run | extracted columns | met |
 | retention_current_fast, ff 1.32 V 85 C | reported | 525 nA | one run | extracted columns | reported |
-| wake | 50 ns | 42.46 ns at ss | 41.04 to 42.46 ns | extracted columns | met |
-| access | 5 ns | 2.259 ns at ss | 0.937 to 2.259 ns, every write and read correct | extracted columns | met |
+| wake | 50 ns | 42.51 ns at ss | 41.06 to 42.51 ns | extracted columns | met |
+| access | 5 ns | 2.290 ns at ss | 0.960 to 2.290 ns, every write and read of the walk correct | extracted columns | met |
 | read_snm | 140 mV | 195.5 mV at fs | 195.5 to 268.3 mV | schematic cell | met |
 | hold_margin, ss 40 samples | 60 mV | 313.5 mV (sample 37) | 313.5 to 365.7 mV in all 40 samples | extracted columns | met |
-| read_mismatch, ss 40 samples (errors) | 0 | 0 | 0 in every sample; split at SAE 253 to 476 mV | slice with extracted column 0 | met |
-| read_energy, tt | 3 pJ | 2.176 pJ | one run | extracted columns | met |
-| read_energy_stretch, tt | 1.5 pJ | 2.176 pJ | one run | extracted columns | missed (stretch) |
+| read_mismatch, ss 40 samples (errors) | 0 | 0 | 0 in every sample; split at SAE 276 to 447 mV | slice with extracted column 0 | met |
+| read_mismatch_sf, 40 samples (the project's own row) | 0 | 0 | 0 in every sample | slice with extracted column 0 | met |
+| read_split_sf, 40 samples (the project's own stretch row) | 120 mV | 204.2 mV | 204.2 to 356.0 mV | slice with extracted column 0 | met (stretch) |
+| sense_offset_sigma, sf 40 samples (the project's own row) | 18 mV | 16.6 mV | SAT 1.613 fF, SAB 1.786 fF | extracted column | met |
+| sense_offset_mean, sf 40 samples (the project's own row) | 12 mV | 15.9 mV | mean plus six sigma 115.5 mV | extracted column | pending |
+| input_hold_slack (the project's own row) | 0.1 ns | 0.243 ns at ff | 0.243 to 0.477 ns | one extracted column | met |
+| read_energy, tt | 3 pJ | 2.209 pJ | one run | extracted columns | met |
+| read_energy_stretch, tt | 1.5 pJ | 2.209 pJ | one run | extracted columns | missed (stretch) |
 | bitline_capacitance (column configuration) | 20% | 3.40% at ff | 2.97 to 3.40% | extracted column | met |
 | model_access | 15% | 2.35% at fs | 1.46 to 2.35%, the model faster at every corner | model against extracted columns | met |
 | model_read (the project's own row) | 0 | 0 | no wrong word on the transistors, no read flagged by the model | model and extracted columns | met |
@@ -66,9 +71,16 @@ are in `signoff/pending`.
 | sequencer_route (violations) | 0 | 0 | stock flow, routed and filled | routed layout | met |
 | sequencer_slack_slow, _fast | 0 ns | 0.180 ns at fast | 0.181 ns slow, 0.180 ns fast (hold), 5% derate | routed layout | met |
 
-That run ended SIGNOFF PASS for both configurations, the column's and the macro's, with exit 0.
-Only the project's own rows stand on the pending list: the routed sequencer in the macro
-testbenches, after three recorded attempts, and the replica-bitline read.
+That run ended SIGNOFF PASS for the column's configuration and SIGNOFF FAIL for the macro's, in
+5,603 s. The macro failed on the model bench alone: its offset block run read the rewritten
+`sa_offset` deck, whose include of the schematic bitcell it could not find, so model_access,
+model_read and model_flag gave no value, and the wordline-driver fault could catch nothing. The
+model bench now keeps the ideal-source offset deck of its own (`benches/model_offset.sp`), as in
+the CI run of 9f568f8. Every other row was met or stood on the pending list. The fix was run
+with `signoff sim` (the model bench at five corners, `model_flag` at sf on the clean tree and on
+the patched copy), and no whole CI run was made of it. The pending list holds the project's own
+rows: the routed sequencer in the macro testbenches, after three recorded attempts, the
+replica-bitline read, and the mean sense offset.
 
 The four planted faults are all caught in that run (signoff's faults check): the cell's pull-down at the access device's width
 (read SNM), the shared bitline contacts of rows 0 and 1 left out (LVS of the column), release
@@ -130,11 +142,11 @@ testbench) and on the one-column slice over 40 samples (read_mc). The figures co
 | fs_1p08V_85C | 472.8 | 12.2 |
 
 The offsets without mismatch come from the same testbench on f7b32b5, before the chain change.
-At sf, 40 samples of the offset give a mean of 16.3 mV and a sigma of 16.2 mV, so the mean plus six
-sigma is 113 mV. The 40 read_mc samples at sf split 204.2 to 356.0 mV (mean 272.3 mV, sigma
+At sf, 40 samples of the offset give a mean of 15.9 mV and a sigma of 16.6 mV in the CI run of
+fbc84e1, so the mean plus six sigma is 115.5 mV. The 40 read_mc samples at sf split 204.2 to 356.0 mV (mean 272.3 mV, sigma
 33.5 mV), and three sigma below the mean is 172 mV. The split less the offset, as one
 distribution, is 6.9 sigma from zero. The chain was lengthened from 0.13 to 0.14 um for that
-margin, which cost 26 to 36 ps of access (the note on the sense margin at sf).
+margin, which cost 24 to 33 ps of access in the access testbench (the note on the sense margin at sf).
 
 The mean offset comes from the drawn sense amplifier, where SAB couples 281 aF to its
 inverter's output and SAT 73 aF to the dummy's (the note on the sense offset on the extracted
@@ -156,6 +168,11 @@ of 18 mV, and the sigma row is met.
 | DOUT[15:0] | output | Read data, held until the next read, low in sleep and in the cycle after release |
 | READY | output | High while accesses are served |
 | VDD, VSS | supply | 1.08 to 1.32 V |
+
+The datasheet gives the setup and hold time of every input class at every corner (`make
+pin-timing` on 91cc6e3, one extracted column). The longest setup is 0.453 ns (ADDR at ss), every
+hold time is negative, and the hold slack against a kit flip-flop's clock-to-output on the same
+clock is 0.243 ns at ff, the least of the five corners.
 
 ## Sleep and wake
 
@@ -244,9 +261,11 @@ is `doc/datasheet.md`.
 
 ## CPU time
 
-The figures are the time of each run in the CI run of 2026-12-26 on commit 9f568f8, read from
+The figures are the time of each run in the CI run of 2026-12-27 on commit fbc84e1, read from
 the times of the files in its run folder. Eight runs shared the eight cores, so each run's time
-is its CPU time on one loaded core. Every macro testbench keeps the host of kit flip-flops, whose
+is its CPU time on one loaded core. In that run the model bench and `model_flag` failed within
+four minutes (see Results), so their rows give the CI run of 9f568f8, whose model bench had the
+same offset deck as 255fee9. Every macro testbench keeps the host of kit flip-flops, whose
 XSPICE program makes ngspice lower the truncation tolerance to 1, and each testbench sets the
 tolerance it needs (the note on the host's truncation tolerance). Every testbench saves only the
 nodes that it reads. The last column is the largest resident size that `/usr/bin/time` gave for
@@ -254,39 +273,43 @@ nodes that it reads. The last column is the largest resident size that `/usr/bin
 
 | Testbench | Runs in CI | Content a run | trtol | Minutes a run, measured | Run-minutes | Peak memory a run, `signoff sim` |
 |---|---|---|---|---|---|---|
-| `retention` | 5 | 77 clock edges and two 6 ms sleeps | 3 | 41.0 to 44.0 | 214 | 372 to 381 MB (ss, ff) |
-| `startup` | 5 | 24 clock edges from the supply ramp, a 200 ns sleep before the first access | 4, TMAX 100 ps | 14.0 to 15.4 | 75 | 375 MB (five corners) |
-| `model` (command) | 5 | block runs (control path, cell charge and sense runs on sixteen extracted columns behind the header, 40 offset samples, sleep, sequencer), the model in Icarus, one transistor access of 7 clock edges | 1 | 14.1 to 15.6 | 74 | not measured |
-| `sleep` | 6 | 12 clock edges and one 6 ms sleep | 3 | 8.5 to 8.9 | 52 | 371 MB (tt, ff) |
-| `access` | 5 | 18 clock edges, the walk of writes and reads | 1 | 11.7 to 13.0 (`signoff sim`, eight runs at once) | 62 | 371 MB (sf) |
-| `read_mc` | 80, 40 at ss and 40 at sf | 4.5 cycles on the one-column slice | 1 | 0.7 to 1.3 (sf, `signoff sim`) | 75 | 112 MB (ss, four samples) |
-| `input_hold` | 5 | 72 hold steps of 4.6 ns, each from an operating point | default | about 10 (ff, `signoff sim`, eight runs at once) | 50 | not measured |
-| `sa_offset` | 40, at sf | a timing read and 12 bisection reads of one extracted column | default | 0.43 (`signoff sim`, two at once) | 17 | not measured |
-| `hold` | 40 | one settled array, then a DC sweep | 1 | 0.4 to 0.7 | 22 | not measured |
-| `function` | 1 | 36 clock edges from a preload | 3 | 17.4 | 17 | 372 MB (tt) |
-| `model_flag` (command) | 1, at sf | the block runs and the model, no transistor access | 1 | 11.1 | 11 | not measured |
-| `energy` | 1 | 16 clock edges | 1 | 9.1 | 9 | 371 MB (tt) |
-| fault: wordline driver at the editor's default | 1, at sf | `model_flag` on the patched copy | 1 | 10.8 | 11 | not measured |
+| `retention` | 5 | 77 clock edges and two 6 ms sleeps | 3 | 46.2 to 48.1 | 236 | 372 to 381 MB (ss, ff) |
+| `startup` | 5 | 24 clock edges from the supply ramp, a 200 ns sleep before the first access | 4, TMAX 100 ps | 14.5 to 19.5 | 85 | 375 MB (five corners) |
+| `model` (command) | 5 | block runs (control path, cell charge and sense runs on sixteen extracted columns behind the header, 40 offset samples, sleep, sequencer), the model in Icarus, one transistor access of 7 clock edges | 1 | 14.1 to 15.6 (9f568f8) | 74 | not measured |
+| `sleep` | 6 | 12 clock edges and one 6 ms sleep | 3 | 7.9 to 10.6 | 56 | 371 MB (tt, ff) |
+| `access` | 5 | 18 clock edges, the walk of writes and reads | 1 | 13.3 to 14.5 | 70 | 371 MB (sf) |
+| `read_mc` | 80, 40 at ss and 40 at sf | 4.5 cycles on the one-column slice | 1 | 0.8 to 1.4 | 92 | 112 MB (ss, four samples) |
+| `input_hold` | 5 | 72 hold steps of 4.6 ns, each from an operating point | default | 7.2 to 7.7 | 37 | not measured |
+| `sa_offset` | 40, at sf | a timing read and 12 bisection reads of one extracted column | default | 0.4 to 0.7 | 22 | not measured |
+| `hold` | 40 | one settled array, then a DC sweep | 1 | 0.7 to 0.8 | 31 | not measured |
+| `function` | 1 | 36 clock edges from a preload | 3 | 22.4 | 22 | 372 MB (tt) |
+| `model_flag` (command) | 1, at sf | the block runs and the model, no transistor access | 1 | 11.1 (9f568f8) | 11 | not measured |
+| `energy` | 1 | 16 clock edges | 1 | 10.7 | 11 | 371 MB (tt) |
+| fault: wordline driver at the editor's default | 1, at sf | `model_flag` on the patched copy | 1 | 10.8 (9f568f8) | 11 | not measured |
 | `snm`, and its fault | 10 | DC sweep of one cell | DC | under 0.1 | 0.2 | |
 | `seq_bench`, `seq_reset`, `seq_flow`, the logic fault | 4 | Icarus, and the flow's reports | | under 0.1 | 0.2 | |
 | column configuration | 1 | DRC, LVS, extraction, `bitline` at five corners, the layout fault | default | under 1 in all | 1 | |
 | sequencer flow in the build | 1 | the kit's stock OpenROAD flow, two threads | | about 1 | 1 | |
 
-In the CI run itself, `ps` sampled every 5 s (so a shorter peak could be missed) found at most
-375 MB in one ngspice process and 2.98 GB in all of them together. The kernel's peak for the
-whole CI job, page cache included, was 3.81 GB (its memory cgroup), within the budget of 16 GB
-for all runs together. Before every testbench saved only what it reads,
+In the CI run of fbc84e1, `ps` sampled every 5 s (so a shorter peak could be missed) found at
+most 375 MB in one ngspice process and 3.13 GB in all of them together. The kernel's peak for
+the whole CI job, page cache included, was 3.38 GB (its memory cgroup), within the budget of
+16 GB for all runs together. Before every testbench saved only what it reads,
 one retention run passed 2.2 GB.
 
-That comes to about 565 run-minutes, 71 minutes over eight cores. The whole `.ci/run`
-on a clean clone took 86 minutes (5,186 s) of wall time, build and tests included, against 97
-minutes for the CI run of b945019. Still missed, with these figures:
+That comes to about 760 run-minutes, 95 minutes over eight cores. The whole `.ci/run` of
+fbc84e1 took 93 minutes (5,603 s) with the model bench failing early. With the model bench and
+its fault at their measured cost (about 85 more run-minutes and 8 more minutes of faults) the
+whole run should take about 110 minutes, close to the stop at 120. No whole CI run of 255fee9
+was made. This issue's runs added about 150 run-minutes: input hold 37, the read mismatch at sf
+about 46, the offset 22, and the access walk 26 more than before. Still missed, with these
+figures:
 
-- the target of 45 minutes of wall time and the aim of 30 (86 minutes),
-- the budget of about 330 run-minutes (565),
-- the cap of 25 minutes for one run, by the five retention runs (41 to 44 minutes).
+- the target of 45 minutes of wall time and the aim of 30 (about 110 minutes expected),
+- the budget of about 330 run-minutes (about 760),
+- the cap of 25 minutes for one run, by the five retention runs (46 to 48 minutes).
 
-The retention runs are 38% of the run-minutes. The note on the cost of one clock edge gives the
+The retention runs are 31% of the run-minutes. The note on the cost of one clock edge gives the
 profile: the lever on an edge is the truncation tolerance, but every change of the retention
 testbench's step history (trtol 7, PWL pins in place of the host, or a 62-edge program) stopped
 at ss in a read after a wake, so retention keeps its 77 edges at trtol 3. The model bench grew

@@ -27,6 +27,31 @@ READY.
 | READY | output | High while accesses are served |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
+## Pin timing
+
+Every input is taken by a latch that is transparent while CLK is low and closes on the rising
+edge. The times below are from the CLK edge at the pin, at each corner, from `make pin-timing` on
+91cc6e3 (`input_setup` testbench: the input latches, the timing block, the row decoders and one
+extracted column, with the loads of the other fifteen columns). Each pin is driven through 50 ohm
+and 3 fF with the edge rate of a kit sg13g2_dfrbpq_1 at the corner. A setup time is how long
+before the edge a change must arrive to be taken. A hold time is how long after the edge the
+input must stay, and a negative one means that a change arriving that long before the edge is
+already ignored, because every latch delays its data by about 0.3 ns. Each figure is the worse
+of a rising and a falling input, found by bisection to about 4 ps.
+
+| Corner | Setup CE | Setup WE | Setup ADDR | Setup DIN | Hold CE | Hold WE | Hold ADDR | Hold DIN | Host flop clock-to-output | Hold slack |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 0.214 | 0.217 | 0.279 | 0.315 | -0.123 | -0.128 | -0.140 | -0.229 | 0.193 | 0.316 |
+| ss_1p08V_m20C | 0.282 | 0.286 | 0.453 | 0.440 | -0.156 | -0.164 | -0.184 | -0.327 | 0.321 | 0.477 |
+| ff_1p32V_85C | 0.187 | 0.191 | 0.233 | 0.269 | -0.111 | -0.115 | -0.128 | -0.193 | 0.132 | 0.243 |
+| sf_1p08V_m20C | 0.250 | 0.253 | 0.315 | 0.374 | -0.123 | -0.132 | -0.144 | -0.245 | 0.248 | 0.371 |
+| fs_1p08V_85C | 0.266 | 0.273 | 0.368 | 0.397 | -0.160 | -0.168 | -0.184 | -0.306 | 0.244 | 0.405 |
+
+Times are in ns. The host flop's clock-to-output is the faster of its rising and falling Q, with
+the host's load, on the same clock net. The hold slack is that figure less the longest hold time,
+and the `input_hold_slack` row holds it to at least 0.1 ns at every corner in CI. At 50 MHz the
+low phase of 10 ns leaves the setup times far inside it.
+
 ## Sleep and wake
 
 SLEEP is sampled on every rising edge. Entry takes two edges and completes whatever SLEEP does
@@ -57,9 +82,9 @@ not to scale across the stopped clock.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit
-9f568f8), unless the row says otherwise. Its testbenches simulate the same netlists as the CI
-runs of b945019 and de2c2cf. The macro testbenches simulate sixteen columns
+Every figure below comes from the CI run of 2026-12-27 (`.ci/run` on a clean clone of commit
+fbc84e1), unless the row says otherwise. The model rows come from `signoff sim` runs on 255fee9,
+because the model bench of fbc84e1 failed on its offset block run. The macro testbenches simulate sixteen columns
 extracted from the drawn layout (Magic, capacitance only) and the rest of the macro from its
 schematic, with estimates only for the wires outside the columns. The column says for each
 figure which netlist it comes from. The worst corner is named, and the range covers every corner
@@ -68,19 +93,23 @@ the row is run at: tt 1.20 V 25 C, ss 1.08 V -20 C, ff 1.32 V 85 C, sf 1.08 V -2
 
 | Row | Limit | Worst | Range over the runs | Source | Status |
 |---|---|---|---|---|---|
-| function_typical (errors) | 0 | 0 at tt | one run, access 1.364 ns | extracted columns | met |
+| function_typical (errors) | 0 | 0 at tt | one run, access 1.393 ns | extracted columns | met |
 | retention (errors) | 0 | 0 | 0 wrong words in 32 reads at each corner; VGND 221 to 298 mV before each wake | extracted columns | met |
 | startup (errors) | 0 | 0 | 0 wrong words in 5 reads at each corner, after a sleep entered before the first access | extracted columns | met |
-| retention_current, tt 1.2 V 85 C | 200 nA | 74.5 nA | one run | extracted columns | met |
-| retention_current_stretch | 80 nA | 74.5 nA | one run | extracted columns | met |
+| retention_current, tt 1.2 V 85 C | 200 nA | 74.6 nA | one run | extracted columns | met |
+| retention_current_stretch | 80 nA | 74.6 nA | one run | extracted columns | met |
 | retention_current_fast, ff 1.32 V 85 C | reported | 525 nA | one run | extracted columns | reported |
-| wake | 50 ns | 42.46 ns at ss | 41.04 to 42.46 ns | extracted columns | met |
-| access | 5 ns | 2.259 ns at ss | 0.937 to 2.259 ns | extracted columns | met |
+| wake | 50 ns | 42.51 ns at ss | 41.06 to 42.51 ns | extracted columns | met |
+| access | 5 ns | 2.290 ns at ss | 0.960 to 2.290 ns | extracted columns | met |
 | read_snm | 140 mV | 195.5 mV at fs | 195.5 to 268.3 mV | schematic cell | met |
 | hold_margin, ss, 40 samples | 60 mV | 313.5 mV | 313.5 to 365.7 mV | extracted columns | met |
-| read_mismatch, ss, 40 samples (errors) | 0 | 0 | split at SAE 253 to 476 mV | slice with extracted column 0 | met |
-| read_energy, tt | 3 pJ | 2.176 pJ | one run | extracted columns | met |
-| read_energy_stretch, tt | 1.5 pJ | 2.176 pJ | one run | extracted columns | missed (stretch) |
+| read_mismatch, ss, 40 samples (errors) | 0 | 0 | split at SAE 276 to 447 mV | slice with extracted column 0 | met |
+| read_mismatch_sf, 40 samples (errors) | 0 | 0 | split at SAE 204.2 to 356.0 mV | slice with extracted column 0 | met |
+| sense_offset_sigma, sf, 40 samples | 18 mV | 16.6 mV | mean 15.9 mV, mean plus six sigma 115.5 mV | extracted column | met |
+| sense_offset_mean, sf, 40 samples | 12 mV | 15.9 mV | SAT 1.613 fF, SAB 1.786 fF | extracted column | pending |
+| input_hold_slack | 0.1 ns | 0.243 ns at ff | 0.243 to 0.477 ns | one extracted column | met |
+| read_energy, tt | 3 pJ | 2.209 pJ | one run | extracted columns | met |
+| read_energy_stretch, tt | 1.5 pJ | 2.209 pJ | one run | extracted columns | missed (stretch) |
 | bitline_capacitance | 20% | 3.40% at ff | 2.97 to 3.40% | module against extracted column | met |
 | model_access | 15% | 2.35% at fs | 1.46 to 2.35% | model against extracted columns | met |
 | model_read (errors) | 0 | 0 | no wrong word, no read flagged by the model | model and extracted columns | met |
@@ -90,19 +119,43 @@ the row is run at: tt 1.20 V 25 C, ss 1.08 V -20 C, ff 1.32 V 85 C, sf 1.08 V -2
 | sequencer_route (violations) | 0 | 0 | routed and filled | routed layout | met |
 | sequencer_slack_slow, _fast | 0 ns | 0.180 ns | 0.181 ns slow, 0.180 ns fast, both hold, 5% derate | routed layout | met |
 
-The mismatch rows draw forty samples with a fixed seed at ss, 1.08 V and -20 C. The hold margin
+The locked mismatch rows draw forty samples with a fixed seed at ss, 1.08 V and -20 C, and the
+project's own rows forty at sf. The hold margin
 is that of a cell opened on the VGND of the whole array settled in sleep, and the read rows fire
 SAE from the fixed sense delay.
 
-Two more operating figures come from the same run. While sixteen columns read, VDDP droops at
-most 48 mV behind the header and VGND bounces at most 14 mV (access testbench, ff). The access
-testbench also prints the bitline split at SAE for column 0, which is smallest at sf (217 mV),
-the corner where the sense chain is fastest against the cell. Six sigma of the sense amplifier's
-offset plus its mean is about 115 mV.
+While sixteen columns read, VDDP droops at most 46 mV behind the header and VGND bounces at
+most 15 mV (access testbench, ff).
+
+## Sense margin
+
+The sense chain is sized so that a cell three sigma below nominal still splits the bitlines by
+the sense amplifier's mean offset plus six sigma at sf, where the chain is fastest against the
+cell. The split is that of column 0 in the access testbench (sixteen extracted columns), and the
+offset that of one extracted column in a read (`sa_offset`). The splits come from `signoff sim`
+on 78eaf26, which the CI run of fbc84e1 repeated.
+
+| Corner | Split at SAE (mV) | Offset without mismatch (mV) |
+|---|---|---|
+| tt_1p20V_25C | 441.0 | 13.9 |
+| ss_1p08V_m20C | 370.7 | 14.9 |
+| ff_1p32V_85C | 490.3 | 11.3 |
+| sf_1p08V_m20C | 291.3 | 14.3 |
+| fs_1p08V_85C | 472.8 | 12.2 |
+
+The offsets without mismatch were run on f7b32b5, before the chain moved to 0.14 um. At sf, 40
+mismatch samples give an offset of 15.9 mV on average with a sigma of 16.6 mV (mean plus six
+sigma 115.5 mV, CI run of fbc84e1), and the one-column slice splits 204.2 to 356.0 mV at SAE over 40 samples (mean
+272.3 mV, sigma 33.5 mV). The split less the offset is 6.9 sigma from zero. The mean offset comes
+from unequal wiring on the two sense nodes of the drawn amplifier (SAT 1.61 fF, SAB 1.79 fF), and
+stays pending against its 12 mV row until the amplifier is redrawn.
 
 Two crossings outside the five corners were run once, outside CI, with the same sense chain: slow
 devices at 1.08 V and 85 C gave 2.223 ns and 238.8 mV of read SNM, and fast devices at 1.32 V
-and -20 C gave 0.882 ns and 265.5 mV. Neither is worse than the corners.
+and -20 C gave 0.882 ns and 265.5 mV. Neither is worse than the corners. At the hot crossings at
+1.08 V (slow and fast devices, 85 C) the hold margin was 287.5 mV at least over 40 samples, wake
+42.42 ns at most, every read correct and the split at SAE 291.5 mV at least over 40 samples, and
+the retention current 447.7 nA with fast devices (`doc/crossings.md`).
 
 ## Behavioural model
 
