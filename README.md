@@ -63,9 +63,9 @@ are in `signoff/pending`.
 | read_energy, tt | 3 pJ | 2.209 pJ | one run | extracted columns | met |
 | read_energy_stretch, tt | 1.5 pJ | 2.209 pJ | one run | extracted columns | missed (stretch) |
 | bitline_capacitance (column configuration) | 20% | 3.40% at ff | 2.97 to 3.40% | extracted column | met |
-| model_access | 15% | 2.35% at fs | 1.46 to 2.35%, the model faster at every corner | model against extracted columns | met |
-| model_read (the project's own row) | 0 | 0 | no wrong word on the transistors, no read flagged by the model | model and extracted columns | met |
-| model_flag, sf (the project's own row) | 0 | 0 | no read flagged by the model-only run | model | met |
+| model_access, `signoff sim` on 255fee9 | 15% | 2.03% at tt | 1.64 to 2.03%, the model faster at every corner | model against extracted columns | met |
+| model_read (the project's own row), `signoff sim` on 255fee9 | 0 | 0 | no wrong word on the transistors, no read flagged by the model | model and extracted columns | met |
+| model_flag, sf (the project's own row), `signoff sim` on 255fee9 | 0 | 0 | no read flagged by the model-only run; 3 of 3 with the wordline-driver fault | model | met |
 | sequencer_bench (failures) | 0 | 0 | 9,639 checks around the model | RTL and model | met |
 | sequencer_reset (unknown outputs) | 0 | 0 | RTL and Yosys netlist | RTL, kit cells | met |
 | sequencer_route (violations) | 0 | 0 | stock flow, routed and filled | routed layout | met |
@@ -82,10 +82,12 @@ the patched copy), and no whole CI run was made of it. The pending list holds th
 rows: the routed sequencer in the macro testbenches, after three recorded attempts, the
 replica-bitline read, and the mean sense offset.
 
-The four planted faults are all caught in that run (signoff's faults check): the cell's pull-down at the access device's width
-(read SNM), the shared bitline contacts of rows 0 and 1 left out (LVS of the column), release
-going straight to serving (the sequencer's bench), and the wordline driver's PMOS left at the
-schematic editor's default of 0.15 um. With that last slip the wordline reaches half the supply
+Three of the four planted faults are caught in that run (signoff's faults check): the cell's pull-down at the access device's width
+(read SNM), the shared bitline contacts of rows 0 and 1 left out (LVS of the column), and release
+going straight to serving (the sequencer's bench). The fourth, the wordline driver's PMOS left at
+the schematic editor's default of 0.15 um, could catch nothing there, because `model_flag` gave
+no value on the clean tree. Run by hand on 255fee9 (`signoff sim`, model_flag at sf on a patched
+copy), it flags 3 of 3 reads, against 0 on the clean tree. With that slip the wordline reaches half the supply
 3.46 ns after the access pulse at sf, long after SAE (0.573 ns), and the model's own read-fail
 flag marks every read (the `model_flag` row at sf, from the model-only run, in which no
 transistor read counts).
@@ -105,15 +107,15 @@ pulse-to-wordline. The `model` bench finds every term at each corner from its ow
 the extracted columns, behind the header and footer and with the clock loaded as in the macro
 testbenches, runs the model in Icarus, and times one transistor access. The cell current is the
 weakest column's charge from the access pulse to SAE over the develop time (the note on the
-model's bias):
+model's bias). The figures come from `signoff sim` on 255fee9:
 
 | Corner | Transistors (ns) | Model (ns) | Error | Model's split at SAE (mV) | Offset, mean and six sigma (mV) |
 |---|---|---|---|---|---|
-| tt_1p20V_25C | 1.347 | 1.324 | -1.70% | 313 | 112 |
-| ss_1p08V_m20C | 2.256 | 2.211 | -2.01% | 265 | 111 |
-| ff_1p32V_85C | 0.935 | 0.921 | -1.46% | 369 | 101 |
-| sf_1p08V_m20C | 1.733 | 1.702 | -1.80% | 178 | 113 |
-| fs_1p08V_85C | 1.746 | 1.705 | -2.35% | 355 | 110 |
+| tt_1p20V_25C | 1.378 | 1.350 | -2.03% | 406 | 112 |
+| ss_1p08V_m20C | 2.285 | 2.242 | -1.88% | 325 | 111 |
+| ff_1p32V_85C | 0.959 | 0.943 | -1.64% | 482 | 101 |
+| sf_1p08V_m20C | 1.768 | 1.733 | -1.97% | 249 | 113 |
+| fs_1p08V_85C | 1.772 | 1.738 | -1.89% | 442 | 110 |
 
 Read energy rose from 1.37 pJ on the schematic column to 2.18 pJ on the extracted columns. The
 latch enables LE, LEB, OLE and OLEB each carry about 100 fF of extracted line across the sixteen

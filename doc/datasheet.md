@@ -111,9 +111,9 @@ the row is run at: tt 1.20 V 25 C, ss 1.08 V -20 C, ff 1.32 V 85 C, sf 1.08 V -2
 | read_energy, tt | 3 pJ | 2.209 pJ | one run | extracted columns | met |
 | read_energy_stretch, tt | 1.5 pJ | 2.209 pJ | one run | extracted columns | missed (stretch) |
 | bitline_capacitance | 20% | 3.40% at ff | 2.97 to 3.40% | module against extracted column | met |
-| model_access | 15% | 2.35% at fs | 1.46 to 2.35% | model against extracted columns | met |
-| model_read (errors) | 0 | 0 | no wrong word, no read flagged by the model | model and extracted columns | met |
-| model_flag, sf (reads flagged) | 0 | 0 | the model-only run | model | met |
+| model_access, `signoff sim` on 255fee9 | 15% | 2.03% at tt | 1.64 to 2.03% | model against extracted columns | met |
+| model_read (errors), `signoff sim` on 255fee9 | 0 | 0 | no wrong word, no read flagged by the model | model and extracted columns | met |
+| model_flag, sf (reads flagged), `signoff sim` on 255fee9 | 0 | 0 | the model-only run; 3 of 3 reads flagged with the wordline-driver fault | model | met |
 | sequencer_bench (failures) | 0 | 0 | 9,639 checks | RTL and model | met |
 | sequencer_reset (unknown outputs) | 0 | 0 | RTL and Yosys netlist | RTL, kit cells | met |
 | sequencer_route (violations) | 0 | 0 | routed and filled | routed layout | met |
@@ -188,20 +188,21 @@ complementary words on the macro with sixteen extracted columns), and compares t
 | VGND, array, header, clamp and pin currents | the core in sleep, DC, with the switched periphery held at 0 V |
 | sequencer current | the Yosys netlist of the sequencer clocked into sleep |
 
-Model bench at each corner in the same CI run (transistor access on sixteen extracted columns):
+Model bench at each corner, `signoff sim` on 255fee9 (transistor access on sixteen extracted columns):
 
 | Corner | Transistors (ns) | Model (ns) | Error | Model's split at SAE (mV) | Offset, mean and six sigma (mV) |
 |---|---|---|---|---|---|
-| tt_1p20V_25C | 1.347 | 1.324 | -1.70% | 313 | 112 |
-| ss_1p08V_m20C | 2.256 | 2.211 | -2.01% | 265 | 111 |
-| ff_1p32V_85C | 0.935 | 0.921 | -1.46% | 369 | 101 |
-| sf_1p08V_m20C | 1.733 | 1.702 | -1.80% | 178 | 113 |
-| fs_1p08V_85C | 1.746 | 1.705 | -2.35% | 355 | 110 |
+| tt_1p20V_25C | 1.378 | 1.350 | -2.03% | 406 | 112 |
+| ss_1p08V_m20C | 2.285 | 2.242 | -1.88% | 325 | 111 |
+| ff_1p32V_85C | 0.959 | 0.943 | -1.64% | 482 | 101 |
+| sf_1p08V_m20C | 1.768 | 1.733 | -1.97% | 249 | 113 |
+| fs_1p08V_85C | 1.772 | 1.738 | -1.89% | 442 | 110 |
 
-The model is 1.5 to 2.4% fast at every corner. Before its block runs saw the header, the
+The model is 1.6 to 2.0% fast at every corner. Before its block runs saw the header, the
 clock's full load and the wordline's rise it was 4.5 to 5.9% fast (the note on the model's
-bias). Its split at sf (178 mV) is now below the 217 mV that the access testbench measures at
-SAE, since the charge is taken only up to SAE.
+bias). Its split at sf (249 mV) is below the 291 mV that the access testbench measures at SAE,
+since the charge is taken only up to SAE. Its offset parameter still comes from ideal bitline
+sources on the schematic amplifier (113 mV at sf), against 115.5 mV on the extracted column.
 
 ## Retention current by block
 
