@@ -117,15 +117,17 @@ model's bias). The figures come from `signoff sim` on 255fee9:
 | sf_1p08V_m20C | 1.768 | 1.733 | -1.97% | 249 | 113 |
 | fs_1p08V_85C | 1.772 | 1.738 | -1.89% | 442 | 110 |
 
-Read energy rose from 1.37 pJ on the schematic column to 2.18 pJ on the extracted columns. The
+Read energy rose from 1.37 pJ on the schematic column to 2.21 pJ on the extracted columns (CI run of
+fbc84e1). The
 latch enables LE, LEB, OLE and OLEB each carry about 100 fF of extracted line across the sixteen
 columns, half of it coupling to the complementary line, and every bitline 11 fF of wire (the note
 on extracted column loads).
 
-The sleep testbench splits the retention current at tt, 1.2 V and 85 C by block: array 37.1 nA,
-header and its driver 18.9 nA, clamp buffer 0.3 nA, sequencer 18.1 nA, input pins 0.15 nA. VGND
-settles at 221 to 298 mV over the corners before every wake. While sixteen columns read, VDDP
-droops at most 48 mV behind the header and VGND bounces at most 14 mV (access testbench, ff).
+In the CI run of fbc84e1 the sleep testbench splits the retention current at tt, 1.2 V and 85 C
+by block: array 37.2 nA, header and its driver 18.9 nA, clamp buffer 0.3 nA, sequencer 18.1 nA,
+input pins 0.14 nA. VGND settles at 221 to 298 mV over the corners before every wake. While
+sixteen columns read, VDDP droops at most 46 mV behind the header and VGND bounces at most 15 mV
+(access testbench, ff).
 
 ### Sense margin
 

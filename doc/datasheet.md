@@ -207,16 +207,16 @@ sources on the schematic amplifier (113 mV at sf), against 115.5 mV on the extra
 ## Retention current by block
 
 The sleep testbench splits the supply current at tt, 1.2 V and 85 C, with the clock stopped, by
-block (extracted columns, CI run of 9f568f8):
+block (extracted columns, CI run of fbc84e1):
 
 | Block | Current (nA) |
 |---|---|
-| array on VGND | 37.1 |
+| array on VGND | 37.2 |
 | header and its driver | 18.9 |
 | sequencer | 18.1 |
 | clamp buffer | 0.3 |
-| input pins | 0.15 |
-| whole macro | 74.5 |
+| input pins | 0.14 |
+| whole macro | 74.6 |
 
 The array and the sequencer's kit cells are the larger parts. At ff, 1.32 V and 85 C the whole
 macro draws 525 nA.
@@ -327,19 +327,22 @@ Yosys netlist.
 
 ## Known limits
 
-- Read energy is 2.18 pJ at tt, which meets the 3 pJ limit and misses the 1.5 pJ stretch goal.
+- Read energy is 2.21 pJ at tt (CI run of fbc84e1), which meets the 3 pJ limit and misses the 1.5 pJ stretch goal.
   It rose from 1.37 pJ on the schematic column because each latch enable (LE, LEB, OLE, OLEB)
   carries about 100 fF of extracted line across the sixteen columns, half of it coupling to its
   complement, and every bitline 11 fF of wire.
-- SAE fires from a fixed chain of eight minimum inverters, not from the bitlines. The access
-  testbench measures 217 mV of split at SAE at sf, where the chain is fastest against the cell,
-  and the model's block runs give 178 mV there, against 113 mV for the mean and six sigma of the
-  sense amplifier's offset. The mismatch run at ss read every sample, but the margin is not
-  tracked against the cell.
+- SAE fires from a fixed chain of eight inverters of 0.14 um, not from the bitlines. The access
+  testbench measures 291 mV of split at SAE at sf, where the chain is fastest against the cell,
+  and the model's block runs give 249 mV there, against 115.5 mV for the mean and six sigma of
+  the sense amplifier's offset on the extracted column. The chain does not track the cell across
+  corners (291 to 490 mV).
+- The mean offset of the drawn sense amplifier is 15.9 mV at sf, above the 12 mV of its row,
+  because its two sense nodes are wired unequally. It waits for the redrawn sense path.
 - A replica-bitline self-timed read is later work.
-- The CI run takes 86 minutes on eight cores (CI run of 9f568f8), against an aim of 30 and a
-  target of 45 minutes, and about 565 run-minutes against a budget of 330. The five retention
-  runs take 41 to 44 minutes each, beyond the cap of 25 minutes for one run.
+- The CI run of fbc84e1 took 93 minutes on eight cores with its model bench failing early. With
+  the model bench at its measured cost the whole run should take about 110 minutes and about 760
+  run-minutes, against an aim of 30 and a target of 45 minutes and a budget of 330 run-minutes.
+  The five retention runs take 46 to 48 minutes each, beyond the cap of 25 minutes for one run.
 - The macro testbenches simulate the sequencer as Yosys writes it. With the routed netlist, the
   sleep testbench ran at every corner, but ngspice stopped in retention and start-up runs on a
   Newton try across a read's regeneration. Clock points across every read carried start-up at
