@@ -376,3 +376,21 @@ fall) are entered when their fixes are built.
        runs in the start-up testbench, with its host.
      - ``wake``, ``retention_current`` and ``startup`` rows; the note on the cost of one clock
        edge.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 37
+     - The read energy named neither its data nor its DOUT load.
+     - low
+     - Datasheet and README name both, and that changing DIN and heavier loads cost more.
+     - ``read_energy`` rows.

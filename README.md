@@ -39,8 +39,10 @@ sixteen columns extracted from the drawn layout (Magic, capacitance only). The r
 simulated from its schematic, with estimates only for the wires outside the columns. signoff's
 own table labels these rows "on the schematic", because their decks hold schematic blocks beside
 the extracted columns. The worst
-corner is named, and the range covers every corner the row is run at. Rows not met or not built
-are in `signoff/pending`.
+corner is named, and the range covers every corner the row is run at. The testbenches that drive
+the macro's pins (function, access, retention, start-up, sleep, energy, model) and the read slice
+load each DOUT with the D input of one kit sg13g2_dfrbpq_1, clocked with the macro, and 10 fF of
+wire, and their figures hold for that load. Rows not met or not built are in `signoff/pending`.
 
 | Row | Limit | Worst | Range over the runs | Netlist | Status |
 |---|---|---|---|---|---|
@@ -60,8 +62,8 @@ are in `signoff/pending`.
 | sense_offset_sigma, sf 40 samples (the project's own row) | 18 mV | 16.6 mV | SAT 1.613 fF, SAB 1.786 fF | extracted column | met |
 | sense_offset_mean, sf 40 samples (the project's own row) | 12 mV | 15.9 mV | mean plus six sigma 115.5 mV | extracted column | pending |
 | input_hold_slack (the project's own row) | 0.1 ns | 0.243 ns at ff | 0.243 to 0.477 ns | one extracted column | met |
-| read_energy, tt | 3 pJ | 2.209 pJ | one run | extracted columns | met |
-| read_energy_stretch, tt | 1.5 pJ | 2.209 pJ | one run | extracted columns | missed (stretch) |
+| read_energy, tt | 3 pJ | 2.209 pJ | one run: 0x5555 and 0xAAAA read in turn from addresses 1 and 0, DIN held low, every DOUT toggling; DIN changing during reads and heavier DOUT loads cost more and are left out | extracted columns | met |
+| read_energy_stretch, tt | 1.5 pJ | 2.209 pJ | the read_energy run and data | extracted columns | missed (stretch) |
 | bitline_capacitance (column configuration) | 20% | 3.40% at ff | 2.97 to 3.40% | extracted column | met |
 | model_access, `signoff sim` on 255fee9 | 15% | 2.03% at tt | 1.64 to 2.03%, the model faster at every corner | model against extracted columns | met |
 | model_read (the project's own row), `signoff sim` on 255fee9 | 0 | 0 | no wrong word on the transistors, no read flagged by the model | model and extracted columns | met |

@@ -27,6 +27,12 @@ READY.
 | READY | output | High while accesses are served |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
+Every figure from the testbenches that drive the macro's pins (function, access, retention,
+start-up, sleep, energy, model) and from the read slice is measured with each DOUT loaded by the
+D input of one kit sg13g2_dfrbpq_1, clocked with the macro, and 10 fF of wire. The one-column
+testbenches (pin timing, sense offset) load DOUT with the 10 fF alone, and the hold testbench,
+whose DOUT is clamped in sleep, with nothing.
+
 ## Pin timing
 
 Every input is taken by a latch that is transparent while CLK is low and closes on the rising
@@ -108,8 +114,8 @@ the row is run at: tt 1.20 V 25 C, ss 1.08 V -20 C, ff 1.32 V 85 C, sf 1.08 V -2
 | sense_offset_sigma, sf, 40 samples | 18 mV | 16.6 mV | mean 15.9 mV, mean plus six sigma 115.5 mV | extracted column | met |
 | sense_offset_mean, sf, 40 samples | 12 mV | 15.9 mV | SAT 1.613 fF, SAB 1.786 fF | extracted column | pending |
 | input_hold_slack | 0.1 ns | 0.243 ns at ff | 0.243 to 0.477 ns | one extracted column | met |
-| read_energy, tt | 3 pJ | 2.209 pJ | one run | extracted columns | met |
-| read_energy_stretch, tt | 1.5 pJ | 2.209 pJ | one run | extracted columns | missed (stretch) |
+| read_energy, tt | 3 pJ | 2.209 pJ | one run: 0x5555 and 0xAAAA read in turn from addresses 1 and 0, DIN held low, every DOUT toggling; DIN changing during reads and heavier DOUT loads cost more and are left out | extracted columns | met |
+| read_energy_stretch, tt | 1.5 pJ | 2.209 pJ | the read_energy run and data | extracted columns | missed (stretch) |
 | bitline_capacitance | 20% | 3.40% at ff | 2.97 to 3.40% | module against extracted column | met |
 | model_access, `signoff sim` on 255fee9 | 15% | 2.03% at tt | 1.64 to 2.03% | model against extracted columns | met |
 | model_read (errors), `signoff sim` on 255fee9 | 0 | 0 | no wrong word, no read flagged by the model | model and extracted columns | met |
@@ -328,6 +334,12 @@ Yosys netlist.
 ## Known limits
 
 - Read energy is 2.21 pJ at tt (CI run of fbc84e1), which meets the 3 pJ limit and misses the 1.5 pJ stretch goal.
+  The figure is the macro's supply energy averaged over ten reads of 0x5555 and 0xAAAA in turn
+  from addresses 1 and 0, with DIN held low and every DOUT toggling on every read, each DOUT
+  loaded as under the pin table. It leaves out DIN that changes during reads, which costs energy
+  in every read whatever WE is, because the DIN latches of all sixteen columns are transparent
+  while CLK is low, and it leaves out DOUT loads heavier than the testbench's. Both cost more
+  than the figure gives.
   It rose from 1.37 pJ on the schematic column because each latch enable (LE, LEB, OLE, OLEB)
   carries about 100 fF of extracted line across the sixteen columns, half of it coupling to its
   complement, and every bitline 11 fF of wire.
