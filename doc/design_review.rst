@@ -393,4 +393,4 @@ Later findings
      - The read energy named neither its data nor its DOUT load.
      - low
      - Datasheet and README name both, and that changing DIN and heavier loads cost more.
-     - ``read_energy`` rows.
+     - ``read_energy`` row (energy testbench, tt), whose data and load the documents name.
