@@ -304,14 +304,17 @@ the whole CI job, page cache included, was 3.38 GB (its memory cgroup), within t
 one retention run passed 2.2 GB.
 
 That comes to about 760 run-minutes, 95 minutes over eight cores. The whole `.ci/run` of
-fbc84e1 took 93 minutes (5,603 s) with the model bench failing early. With the model bench and
-its fault at their measured cost (about 85 more run-minutes and 8 more minutes of faults) the
-whole run should take about 110 minutes, close to the stop at 120. No whole CI run of 255fee9
-was made. This issue's runs added about 150 run-minutes: input hold 37, the read mismatch at sf
-about 46, the offset 22, and the access walk 26 more than before. Still missed, with these
-figures:
+dadd1ac (the code of 255fee9, with only documents changed since) took 72 minutes (4,301 s) on a
+clean clone with an empty HOME: 62 minutes for the macro's rows and 8 for its faults, ending
+SIGNOFF PASS for the column and SIGNOFF OPEN for the macro, whose one open row is on the pending
+list. The time of each run in it was not read, and at most 576 run-minutes fit in 72 minutes on
+eight cores, so the table's minutes, from fbc84e1 (whose whole run took 93 minutes, 5,603 s,
+with the model bench failing early), are high for that run. Its peak memory was not measured.
+The last sense-margin and input-hold work added about 150 run-minutes: input hold 37,
+the read mismatch at sf about 46, the offset 22, and the access walk 26 more than before. Still
+missed, with these figures:
 
-- the target of 45 minutes of wall time and the aim of 30 (about 110 minutes expected),
+- the target of 45 minutes of wall time and the aim of 30 (72 minutes in the CI run of dadd1ac),
 - the budget of about 330 run-minutes (about 760),
 - the cap of 25 minutes for one run, by the five retention runs (46 to 48 minutes).
 

@@ -351,9 +351,9 @@ Yosys netlist.
 - The mean offset of the drawn sense amplifier is 15.9 mV at sf, above the 12 mV of its row,
   because its two sense nodes are wired unequally. It waits for the redrawn sense path.
 - A replica-bitline self-timed read is later work.
-- The CI run of fbc84e1 took 93 minutes on eight cores with its model bench failing early. With
-  the model bench at its measured cost the whole run should take about 110 minutes and about 760
-  run-minutes, against an aim of 30 and a target of 45 minutes and a budget of 330 run-minutes.
+- The CI run of dadd1ac took 72 minutes on eight cores, against an aim of 30 and a target of 45
+  minutes. Its runs' times were not read; by the times of the CI run of fbc84e1 they come to
+  about 760 run-minutes, against a budget of 330.
   The five retention runs take 46 to 48 minutes each, beyond the cap of 25 minutes for one run.
 - The macro testbenches simulate the sequencer as Yosys writes it. With the routed netlist, the
   sleep testbench ran at every corner, but ngspice stopped in retention and start-up runs on a
